@@ -1,0 +1,118 @@
+Design review of the Hodex plan
+===============================
+
+The plan was reviewed before any circuit existed, by reading and hand calculation against the
+specification and the kit's models; nothing was simulated in the review itself. Each finding below
+shows a failing case that the plan allowed. The plan now carries every fix, and no limit was eased.
+``docs/review.md`` tracks the state of the test or run that covers each finding.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - With 200 fF storage caps the divider onto the next gate is about 0.68, so the chain gain
+       (A alpha)^3 is about 40, not 125. At ff_85C_1v98, cap low, a 19 mV latch offset then leaves
+       about 0.5 mV and the offset row reaches 1.8 to 2.3 mV.
+     - serious
+     - Storage caps of 400 fF (320 fF at cap low), alpha of at least 0.8, chain gain of at least 67,
+       latch offset sigma of at most 15 mV. The offset budget is stated at the input with sequential
+       release, aiming at 1.5 mV.
+     - offset bench, 40 samples at each corner; decide prints chain_gain at each corner
+   * - DR-2
+     - The decision-time budget started at the strobe and left out the 0.8 ns flip-flop delay at the
+       slow corner, with only about 10 mV at the latch for 250 uV.
+     - normal
+     - The budget runs from the DAC edge: strobe T/2 later, then latch and SR latch within 3 ns at
+       ss with at least 16 mV at the latch.
+     - decide bench at every corner with the converter's T/2 between DAC edge and strobe
+   * - DR-3
+     - The SR latch may already hold the answer for one sign, so its output never moves, a stale
+       measure survives and both signs print the same time.
+     - serious
+     - Each sign in its own run, preceded by a full-scale trial of the opposite sign; the time runs
+       from the DAC edge to the SR latch's change of state, and no change prints no value.
+     - decide bench; planted fault with the SR latch's output held must fail decision_time
+   * - DR-4
+     - A start-up that never starts passes, because "within 5 % of the final value" holds from t = 0
+       when the final value is zero. Starting from 0 V also puts VBP at the PMOS-on end.
+     - serious
+     - Compare with the on-state current of a separate .op; no value unless the final current is
+       within 20 % of it; each event starts from VBN = 0, VBP = AVDD.
+     - startup bench at every corner; planted fault with the start-up branch cut must fail
+       bias_startup
+   * - DR-5
+     - With the VCM divider's PD switch of the wrong polarity, 10 uA flows from VREFP to VREFN and the
+       signed pin currents cancel. Holding PD from t = 0 never tests entering power-down.
+     - serious
+     - i_pd is the sum of the magnitudes of the AVDD, VREFP and VREFN currents over the last 1 us,
+       after PD rises in mid-trial with the clock running; PD also disables the bias start-up.
+     - pd bench; planted fault with that switch's polarity reversed must fail power_down_current
+   * - DR-6
+     - A supply ramp with PD low never resets the sequencer, and the first conversion after PD
+       release samples before the bias is up, yet gives DONE.
+     - serious
+     - The sequencer clears itself within two conversions, PD is high through power-up in every
+       bench, and no DONE follows the first conversion after PD falls.
+     - wake bench counts DONE from release; logic bench from random states
+   * - DR-7
+     - The runs that the rows force come to about 185 CPU-minutes, and a fault on a converter row
+       adds 30 more.
+     - serious
+     - A run table in the plan, every converter run under 8 minutes on one thread, faults on short
+       benches.
+     - measured bench times and CI time in each release note
+   * - DR-8
+     - The constant-gm bias moves the tail from about 60 uA (ss, -40 C) to 160 uA (ff, 85 C) and
+       the self-bias point from 1.1 to 1.5 V; the NMOS half of a feedback switch is off at ss.
+     - normal
+     - Ranges stated in the plan; the PMOS side of each feedback switch is sized for ss.
+     - loops bench prints the self-bias level and tail current at each corner
+   * - DR-9
+     - The MIM corners move the caps by about 25 %: storage caps shrink at cap low, and the DAC
+       grows to 7 pF a side at cap high.
+     - normal
+     - Storage caps sized at cap low, DAC switches at cap high.
+     - convert and offset at ss_n40C_1v62 (cap high) and ff_85C_1v98 (cap low)
+   * - DR-10
+     - A reference or input present before AVDD forward-biases p+ diffusions in AVDD wells.
+     - lower
+     - The datasheet states the power-up order; the VREFP switches' wells tie to VREFP.
+     - datasheet power-up section; no row
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - Offset and decision time were bound on the extracted core, but nothing tied their benches to
+       the extraction. An extra 0.5 fF from the FB3 wire onto one stage-1 gate, stepped by 1.8 V as
+       stage 3 stops storing, leaves 2.25 mV at the input that no later stage cancels, while the
+       schematic reads about 1.15 mV.
+     - serious
+     - offset (40 samples, every corner) and decide run on the extracted hodex_comparator in the
+       analog configuration with the same limits, and only those figures close the two rows.
+     - the analog configuration of the drawn comparator (not built yet; listed as pending)
+   * - R2-2
+     - The amplify phase is the clock's high time, and the clock's duty cycle was never given. At
+       40 % duty the slow corner is left about 2.5 ns for three preamplifier stages; at 55 % the
+       decision takes about 20.2 ns.
+     - serious
+     - CLK's duty cycle is specified as 45 to 55 %, and convert and decide run at both ends.
+     - rows decision_time_duty (every corner) and accuracy_duty (slow corner)

@@ -1,0 +1,1 @@
+"""Hodex converter: measurements on ngspice raw files."""

@@ -1,0 +1,107 @@
+// Hodex SAR sequencer: 16 clocks a conversion, every state from a wrapping 4-bit count.
+//
+// count  0..3   trk = top = fb1 = fb2 = fb3 = 1 (track, store offsets)
+// count  4      fb1 falls at the rising edge, fb2 at the falling edge
+// count  5      fb3 falls at the rising edge, top at the falling edge
+// count  6..15  trk = 0; trial k = count - 5, MSB first; dac set at the rising edge,
+//               lat high from the falling edge to the next rising edge
+// next 0        LSB registered, dout loaded, done high for one clock
+//
+// pd asserts the reset at once and releases it in step with clk. The first
+// conversion after release gives no done and leaves dout alone.
+// Every output leaves a flip-flop, or a single gate fed by flip-flops whose
+// edges never coincide (fb2, top, lat), so outputs are glitch-free.
+
+`timescale 1ns / 1ps
+
+module hodex_seq (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       cmp,   // 1 = keep the bit under trial
+    output logic       trk,
+    output logic       top,
+    output logic       fb1,
+    output logic       fb2,
+    output logic       fb3,
+    output logic       lat,
+    output logic [9:0] dac,
+    output logic [9:0] dacn,
+    output logic [9:0] dout,
+    output logic       done
+);
+
+  // reset synchroniser: asynchronous assert, release two rising edges later
+  logic [1:0] rsync;
+  logic       rst_n;
+
+  // the first stage takes !pd rather than a constant: no tie cell, and the
+  // inverter that drives the reset pins serves it
+  always_ff @(posedge clk or posedge pd)
+    if (pd) rsync <= 2'b00;
+    else    rsync <= {rsync[0], !pd};
+
+  assign rst_n = rsync[1];
+
+  // rising-edge state
+  logic [3:0] cnt;
+  logic [9:0] sar;
+  logic       first;  // conversion after reset: no done, dout kept
+  logic       latp;   // copy of latn, ends each strobe
+
+  // falling-edge state
+  logic       fb2n;   // high from the falling edge in count 3 to that in count 4
+  logic       topn;   // high from the falling edge in count 4 to that in count 5
+  logic       latn;   // toggles at the falling edge in counts 6..15
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cnt   <= 4'd0;
+      trk   <= 1'b1;
+      fb1   <= 1'b1;
+      fb3   <= 1'b1;
+      sar   <= 10'd0;
+      dout  <= 10'd0;
+      done  <= 1'b0;
+      first <= 1'b1;
+      latp  <= 1'b0;
+    end else begin
+      cnt  <= cnt + 4'd1;
+      fb1  <= (cnt == 4'd15) || (cnt <= 4'd2);
+      fb3  <= (cnt == 4'd15) || (cnt <= 4'd3);
+      trk  <= (cnt == 4'd15) || (cnt <= 4'd4);
+      latp <= latn;
+      done <= (cnt == 4'd15) && !first;
+      if (cnt == 4'd15) begin
+        first <= 1'b0;
+        if (!first) dout <= {sar[9:1], cmp};
+      end
+      // SAR register: each bit set at the edge before its trial, kept by a 1
+      // decision, and all cleared at the end of count 15, before the next trial 1;
+      // bit 0's decision goes straight to dout
+      sar[9] <= (cnt == 4'd5) | (sar[9] & (cnt != 4'd15) & !((cnt == 4'd6) & !cmp));
+      for (int i = 1; i < 9; i++)
+        sar[i] <= (cnt == 4'(14 - i)) | (sar[i] & (cnt != 4'd15) & !((cnt == 4'(15 - i)) & !cmp));
+      sar[0] <= (cnt == 4'd14) | (sar[0] & (cnt != 4'd15));
+    end
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fb2n <= 1'b0;
+      topn <= 1'b0;
+      latn <= 1'b0;
+    end else begin
+      fb2n <= (cnt == 4'd3);
+      topn <= (cnt == 4'd4);
+      if (cnt >= 4'd6) latn <= !latn;
+    end
+
+  // fb1 holds fb2 up through count 0..3; fb2n takes over from mid count 3
+  assign fb2  = fb1 | fb2n;
+  // fb3 holds top up through count 0..4; topn takes over from mid count 4
+  assign top  = fb3 | topn;
+  // rises with latn at a falling edge, falls as latp copies it at the next rising edge
+  assign lat  = latn ^ latp;
+  assign dacn = ~dac;
+  assign dac  = sar;
+
+endmodule

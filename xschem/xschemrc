@@ -1,0 +1,3 @@
+# Kit symbols first, then this folder's cells
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

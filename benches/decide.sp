@@ -1,13 +1,15 @@
 Hodex comparator decision time for 250 uV beyond the trip point, each sign after a full-scale trial of the other
 * Each cycle of 8 clocks samples, releases fb1, fb2, fb3 and top, and runs two trials at the converter's
 * timing: trial 1 at clock 6 and trial 2 at clock 7. The trip point is found first by a binary search
-* (trial code 512, input moved after each strobe). Then each sign gets its own run: trial 1 at full scale
-* of the other sign, so the SR latch must change state in trial 2 (code 512, trip +250 uV or -250 uV).
+* (trial code 512, input moved after each strobe); two more cycles at trip +250 uV and -250 uV give the
+* chain gain. Then each sign gets its own run: trial 1 at full scale of the other sign, so the SR latch
+* must change state in trial 2 (code 512, trip +250 uV or -250 uV).
 
 .param fclk=32e6 duty=0.5
 .param T={1/fclk} tcyc={8/fclk} edge=0.5n
-.param tramp=200n tpd=400n c0=1.4u
-.param ncyc=9 vrange=4m
+.param tramp=200n tpd=400n c0=1.2u
+.param ncyc=8 vrange=3m
+.option klu
 * trial 1 code: lsb=1 with msb=1 is 1023, lsb=0 with msb=0 is 0, msb=1 alone is 512
 .param msb=1 lsb=0 vdec=0
 .csparam T={T} tcyc={tcyc} c0={c0} ncyc={ncyc} vrange={vrange} dvdd={dvdd} vdd={vdd} duty={duty} edge={edge}
@@ -98,8 +100,8 @@ xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndu
 xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
 
 * next stage: the sequencer's decision flip-flop, and a like load on QB
-xff q clk 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
-xffb qb clk 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
+xff clk q 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
+xffb clk qb 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
@@ -113,7 +115,7 @@ let valid = 1
 let k = 0
 let tread = c0 + 7*T + 2n
 stop when time > $&tread
-let tstop = c0 + ncyc*tcyc - 1n
+let tstop = c0 + (ncyc + 2)*tcyc - 1n
 tran 5n $&tstop
 while k < ncyc
   let n = length(v(q))
@@ -150,22 +152,60 @@ end
 let trip = (lo + hi)/2
 let trip_mv = 1e3*trip
 echo "trip point $&trip_mv mV"
+
+* two more cycles at trip +250 uV and -250 uV, code 512 throughout, for the chain gain
+let ta1 = c0 + ncyc*tcyc + (6 + duty - 0.2)*T
+let tb1 = c0 + ncyc*tcyc + (6 + duty)*T - 0.2n
+let ta2 = ta1 + tcyc
+let tb2 = tb1 + tcyc
+let vhalf = (trip + 250u)/2
+let vmhalf = -(trip + 250u)/2
+alter vdp dc = $&vhalf
+alter vdn dc = $&vmhalf
+delete all
+let tread = c0 + ncyc*tcyc + 7*T + 2n
+stop when time > $&tread
+resume
+let vhalf = (trip - 250u)/2
+let vmhalf = -(trip - 250u)/2
+alter vdp dc = $&vhalf
+alter vdn dc = $&vmhalf
+delete all
+resume
+let dlat = v(xdut.o3p) - v(xdut.o3n)
+let dtop = v(topn) - v(topp)
+* mean of 12 points over the last 6 ns before each strobe, so that the solver's tolerance on the
+* floating top plates (about 0.1 mV) stays out of the 0.5 mV step
+let sdl = 0
+let sdt = 0
+let m = 0
+while m < 12
+  let tm1 = ta1 + m*(tb1 - ta1)/11
+  let tm2 = tm1 + tcyc
+  meas tran dl1 find dlat at=$&tm1
+  meas tran dl2 find dlat at=$&tm2
+  meas tran dt1 find dtop at=$&tm1
+  meas tran dt2 find dtop at=$&tm2
+  let sdl = sdl + dl1 - dl2
+  let sdt = sdt + dt1 - dt2
+  let m = m + 1
+end
+let gchain = sdl/sdt
+let atop = sdt/12/500u
+set gchain = "$&gchain"
+set atop = "$&atop"
 set valid = "$&valid"
 set trip = "$&trip"
 
 * one run for each sign: trial 1 at full scale of the other sign, trial 2 at trip +/-250 uV
 let tedge = c0 + 7*T + edge/2
-let tstrobe = c0 + (7 + duty)*T
 let tend = c0 + 8*T + 1n
 let tread = c0 + 8*T
 set tedge = "$&tedge"
 set tread = "$&tread"
-set tstrobe = "$&tstrobe"
 set tend = "$&tend"
 let thr = vdd/2
 set thr = "$&thr"
-set havep = 0
-set haven = 0
 foreach sign 1 -1
   if $valid > 0
     let vsign = $trip + $sign*250u
@@ -181,10 +221,6 @@ foreach sign 1 -1
     tran 5n $tend
     meas tran q_edge find v(q) at=$tedge
     meas tran q_end find v(q) at=$tread
-    let dlv = v(xdut.o3p) - v(xdut.o3n)
-    let dtv = v(topn) - v(topp)
-    meas tran dl find dlv at=$tstrobe
-    meas tran dt find dtv at=$tstrobe
     let qs = $sign*(q_end - q_edge)
     * the SR latch must change state towards the sign
     if qs > $thr
@@ -196,22 +232,13 @@ foreach sign 1 -1
       let tdec = 1e9*(tq - $tedge)
       echo "t_dec_ns = $&tdec"
     end
-    if $sign > 0
-      set dlp = "$&dl"
-      set dtp = "$&dt"
-      set havep = 1
-    else
-      set dln = "$&dl"
-      set dtn = "$&dt"
-      set haven = 1
-    end
   end
 end
 
-* top plates to the latch input, (A alpha)^3: alpha_top stays outside
-if ($havep > 0) & ($haven > 0)
-  let gchain = ($dlp - $dln)/($dtp - $dtn)
-  echo "chain_gain = $&gchain"
+* top plates to the latch input, (A alpha)^3; alpha_top is the DAC's share from the input
+if $valid > 0
+  echo "chain_gain = $gchain"
+  echo "alpha_top = $atop"
 end
 .endc
 .end

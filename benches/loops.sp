@@ -1,11 +1,12 @@
 Hodex preamplifier storage loops: loop gain by double injection, phase margin of each stage
 * The front end is held in its sampling state (trk, top, fb1..fb3 high), so every stage sits in its own
-* unity-gain loop, loaded by the next stage as in the comparator. Each loop is broken at its metal1 probe
-* links (R3, R4 of the stage), where a series voltage and a shunt current are injected in turn,
-* differentially on the two sides.
+* unity-gain loop, loaded by the next stage as in the comparator. A 0 V source across each metal1 probe
+* link of a stage (R3, R4) carries that side's loop current; a series voltage there and a shunt current
+* into the gate are injected in turn, differentially on the two sides.
 
 .param fclk=32e6
-.param tramp=200n tpd=400n tsettle=1.4u
+.param tramp=200n tpd=400n tsettle=1.2u
+.option klu
 .csparam tsettle={tsettle}
 
 * supplies, ramped with PD high
@@ -77,8 +78,8 @@ xvcm avdd 0 vrefp vrefn pd vcm hodex_vcm
 xdacp avdd 0 vinp vrefp vrefn vcm topp trk top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdum hodex_cdac
 xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndum hodex_cdac
 xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
-xff q clk 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
-xffb qb clk 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
+xff clk q 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
+xffb clk qb 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
 
 * injection points across each stage's probe links: gate side +, switch side -
 Vz1p xdut.x1.gp xdut.x1.fp dc 0 ac 0

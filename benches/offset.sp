@@ -4,9 +4,10 @@ Hodex comparator residual offset behind both DACs, trip point by binary search
 
 .param fclk=32e6 duty=0.5
 .param T={1/fclk} tcyc={8/fclk} edge=0.5n
-.param tramp=200n tpd=400n c0=1.4u
-.param ncyc=9 vrange=4m
-.csparam T={T} tcyc={tcyc} c0={c0} ncyc={ncyc} vrange={vrange} dvdd={dvdd}
+.param tramp=200n tpd=400n c0=1.2u
+.param ncyc=8 vrange=3m
+.option klu
+.csparam T={T} tcyc={tcyc} c0={c0} ncyc={ncyc} vrange={vrange} dvdd={dvdd} duty={duty}
 
 * supplies, ramped with PD high
 Vavdd avdd_s 0 pwl(0 0 {tramp} {vdd})
@@ -53,7 +54,7 @@ Rfb3 fb3_s fb3 50
 Vlat lat_s 0 pwl(0 0 {c0} 0 {c0+(6+duty)*T} 0 {c0+(6+duty)*T+edge} {dvdd} {c0+7*T} {dvdd} {c0+7*T+edge} 0 {c0+tcyc} 0) r={c0}
 Rlat lat_s lat 50
 * only the flip-flop's edge that takes the decision; the others change nothing here
-Vclk clk_s 0 pwl(0 0 {c0} 0 {c0+7*T} 0 {c0+7*T+edge} {dvdd} {c0+7.5*T} {dvdd} {c0+7.5*T+edge} 0 {c0+tcyc} 0) r={c0}
+Vclk clk_s 0 pwl(0 0 {c0} 0 {c0+7*T} 0 {c0+7*T+edge} {dvdd} {c0+(7+duty)*T} {dvdd} {c0+(7+duty)*T+edge} 0 {c0+tcyc} 0) r={c0}
 Rclk clk_s clk 50
 
 * trial code 512: P side D9 high, N side its complement, DUM low on P and high on N
@@ -90,12 +91,12 @@ xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndu
 xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
 
 * next stage: the sequencer's decision flip-flop, and a like load on QB
-xff q clk 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
-xffb qb clk 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
+xff clk q 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
+xffb clk qb 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(q) v(qb)
+save v(q) v(qb) v(xdut.o3p) v(xdut.o3n)
 let vr = vrange
 let lo = -vr
 let hi = vr
@@ -111,6 +112,12 @@ while k < ncyc
   let n = length(v(q))
   let q1 = v(q)[n-1]
   let q0 = v(qb)[n-1]
+  * latch input at the last strobe, an analog figure beside the search's steps
+  if k = ncyc - 1
+    let dlat = v(xdut.o3p) - v(xdut.o3n)
+    let tstrobe = c0 + k*tcyc + (6 + duty)*T
+    meas tran dlk find dlat at=$&tstrobe
+  end
   if abs(q1 - q0) < 0.8*dvdd
     let valid = 0
   end
@@ -142,7 +149,9 @@ if hi > (vr - step)
 end
 if valid > 0
   let vos = 1e3*(lo + hi)/2
+  let dlat_mv = 1e3*dlk
   echo "vos_mv = $&vos"
+  echo "vlatch_mv = $&dlat_mv"
 end
 .endc
 .end

@@ -14,7 +14,7 @@ seq: build/logic/hodex_seq.v build/logic/hodex_seq.spice
 
 build/logic/hodex_seq.v: rtl/hodex_seq.sv logic/synth.tcl
 	@mkdir -p build/logic
-	TMPDIR=$${TMPDIR:-/tmp} yosys -q -l build/logic/hodex_seq.synth.log -c logic/synth.tcl
+	yosys -q -l build/logic/hodex_seq.synth.log -c logic/synth.tcl
 	@test -s $@
 
 build/logic/hodex_seq.spice: build/logic/hodex_seq.v logic/gl2spice.py

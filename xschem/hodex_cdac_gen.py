@@ -158,7 +158,7 @@ def slice_(k, net, weight):
         "low Vt; 0.35 is its minimum L", model="pfet_01v8_lvt")
 
     # capacitor: top plate (c0, capm) on TOP, bottom plate (c1, metal3) switched
-    lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=C%s model=cap_mim_m3_1 W=%s L=%s MF=%d spiceprefix=X}"
+    lines.append("C {hodex_mim_units.sym} %d %d 0 0 {name=C%s W=%s L=%s MF=%d spiceprefix=X}"
                  % (x0 + 700, y0 + 1500, net, UNIT, UNIT, weight))
     label(x0 + 700, y0 + 1470, "TOP", 0)
     label(x0 + 700, y0 + 1530, b, 0)
@@ -171,7 +171,7 @@ def main():
     header()
     phases()
     top_switch()
-    text(0, 250, "One MIM instance a bit: the kit divides its mismatch by sqrt(MF), as for MF separate units", 0.3)
+    text(0, 250, "One MIM instance a bit (hodex_mim_units): it passes MF as the kit's mult, whose mismatch falls as sqrt(mult), as for MF separate units", 0.3)
     text(0, 290, "so each bit's error has the right spread; unit-to-unit gradients inside a bit are not modelled", 0.3)
     for k, (net, weight) in enumerate(BITS):
         slice_(k, net, weight)

@@ -25,8 +25,8 @@ mult=1}
 C {lab_pin.sym} 0 -250 0 0 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 0 -190 0 0 {name=l2 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 -220 0 0 {name=l3 sig_type=std_logic lab=AVSS}
-T {about 8.2 k: 0.42 V drop at 50 uA, gain near 6.5;
-width of the bias resistor, so gain tracks} 30 -300 0 0 0.2 0.2 {}
+T {about 10.2 k: self-bias 1.27 to 1.32 V and gain 5.8 to 7.5 over corners;
+the bias resistor's poly and width, so the gain tracks} 30 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -220 0 0 {name=R2
 L=20
 model=res_high_po_0p69
@@ -43,8 +43,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l10 sig_type=std_logic lab=AVSS}
-T {gm/Id about 15 at 50 uA; short and small,
-so C_in stays near 20 fF and alpha over 0.9} 40 40 0 0 0.2 0.2 {}
+T {gm/Id about 14 at 50 uA; L=0.3 for output resistance;
+Cgg 15 fF keeps alpha near 0.9} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.3 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l11 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 320 -30 0 1 {name=l12 sig_type=std_logic lab=OUTP}
@@ -85,28 +85,28 @@ T {Storage capacitors} -200 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -160 -30 0 0 {name=l35 sig_type=std_logic lab=GP}
 C {lab_pin.sym} -160 30 0 0 {name=l36 sig_type=std_logic lab=INP}
-T {400 fF; top plate (c0) on the gate,
-320 fF at cap low keeps alpha over 0.8} -140 -40 0 0 0.2 0.2 {}
+T {400 fF, top plate (c0) on the gate;
+320 fF at cap low still gives alpha 0.9} -140 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l37 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 460 30 0 0 {name=l38 sig_type=std_logic lab=INN}
 T {as C1} 480 -40 0 0 0.2 0.2 {}
 
 T {Feedback switches} -440 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -220 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -220 0 0 {name=M8 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -220 0 0 {name=l39 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} -280 -250 0 1 {name=l40 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -280 -190 0 1 {name=l41 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -280 -220 0 1 {name=l42 sig_type=std_logic lab=AVDD}
-T {carries the loop at ss, -40 C, 1.62 V, where
-the nfet is off: about 2 k there} -440 -300 0 0 0.2 0.2 {}
+T {carries the loop at ss, -40 C, 1.62 V, where the nfet is off;
+L=0.2: at 0.15 its off leakage at ff, 85 C drifts the stored gate} -440 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -420 -220 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -440 -220 0 0 {name=l43 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} -400 -250 0 1 {name=l44 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -400 -190 0 1 {name=l45 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -400 -220 0 1 {name=l46 sig_type=std_logic lab=AVSS}
-T {small: offsets the pfet's
-injection at tt and ff} -520 -170 0 0 0.2 0.2 {}
+T {conducts only at ff; its opposite gate edge
+offsets part of the pfet's feedthrough} -520 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} -300 -100 0 0 {name=R3
 W=0.5
 L=0.5
@@ -115,8 +115,8 @@ mult=1}
 C {lab_pin.sym} -300 -130 0 0 {name=l47 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -300 -70 0 0 {name=l48 sig_type=std_logic lab=GP}
 T {metal1 link, 0.1 ohm: the storage-loop bench
-opens it to inject the loop-gain test signals} -280 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -220 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+injects its loop-gain test signals across it} -280 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -220 0 0 {name=M10 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -220 0 0 {name=l49 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} 640 -250 0 1 {name=l50 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 640 -190 0 1 {name=l51 sig_type=std_logic lab=FN}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 620 -70 0 0 {name=l58 sig_type=std_logic lab=GN}
 T {as R3} 640 -110 0 0 0.2 0.2 {}
 
 T {FB buffer on AVDD} 960 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -220 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -220 0 0 {name=M12 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -220 0 0 {name=l59 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1020 -250 0 1 {name=l60 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1020 -190 0 1 {name=l61 sig_type=std_logic lab=FBB}
@@ -148,9 +148,9 @@ C {lab_pin.sym} 980 -100 0 0 {name=l63 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1020 -130 0 1 {name=l64 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} 1020 -70 0 1 {name=l65 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1020 -100 0 1 {name=l66 sig_type=std_logic lab=AVSS}
-T {minimum inverters: they drive
-under 10 fF of switch gates} 960 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum inverters: they drive under 10 fF of switch gates;
+pfet L=0.18, as an off pfet at L=0.15 leaks 50 nA/um at ff, 85 C} 960 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M14 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -220 0 0 {name=l67 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} 1220 -250 0 1 {name=l68 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1220 -190 0 1 {name=l69 sig_type=std_logic lab=FBI}

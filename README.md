@@ -1,0 +1,96 @@
+# Hodex
+
+Hodex is a 10-bit, 2 MS/s differential successive-approximation ADC hard macro on SKY130 1.8 V devices, for a
+processor's power and thermal telemetry. It converts sensed rail and diode voltages in bursts and sleeps in
+power-down between them. Its comparator is three identical resistor-loaded preamplifier stages with input offset
+storage and a regenerative latch: while the converter samples, each stage sits in its own unity-gain loop and
+the series storage capacitors between the stages hold what is left of each offset. There is no trim.
+
+```
+ VINP ─TG─┐ bottom plates        top plate P
+ VREFP ───┼─ hodex_cdac (P) ── C ──┬─ C1 ─[A1]─ C2 ─[A2]─ C3 ─[A3]─ latch ─ SR ─ Q ─┐   DOUT[9:0]
+ VREFN ───┘  512..1 units + dummy  │   hodex_comparator                             │   DONE
+ VINN ──────  hodex_cdac (N) ── C ──┴─ (mirror of the P path)                         │    ▲
+              top plates ─ switch ─ VCM ─ hodex_vcm (divider between the references)   hodex_seq
+ PD ─ hodex_bias (constant-gm, start-up, power-down) ── VBN ─► preamplifier tails    CLK, PD ─►  (DVDD)
+ hodex_seq ─► trk, top, fb1..fb3, lat, dac[9:0], dacn[9:0]   (buffered on AVDD inside each analog cell)
+```
+
+## Results
+
+Every figure below comes from ngspice on the schematic netlists (xschem leaf cells, the converter netlist above
+them and the sequencer's gate netlist on the kit's transistor-level cells); nothing here is extracted from a
+layout yet, and the model does not exist yet. The run is the `signoff sim` bench named in the last column at the
+corner given. The limits are the specification's; `signoff/pending` lists every row not met yet.
+
+| Row | Limit | Figure | Corner | From | Run |
+|---|---|---|---|---|---|
+| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | schematic | convert |
+| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | schematic | convert |
+| active_power | at most 1 mW | 0.604 mW | tt_27C_1v80 | schematic | convert |
+| wake_up | at most 2 us | 1.04 us | tt_27C_1v80 | schematic | wake |
+| power_down_current | at most 5 uA | 0.52 uA | ff_85C_1v98 | schematic | pd |
+
+The codes of the typical run (`make typ`), for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029,
++0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 853 and 1016.
+
+## Use
+
+Two commands matter:
+
+    make typ      # the eight-input conversion at typical, printing the codes, then the wake-up run
+    make check    # builds everything, runs the Python tests and signoff run on every configuration in signoff/
+
+`make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
+at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
+and `make seq` (the build steps), `make seq-test` (the sequencer's RTL bench in Icarus).
+
+The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
+the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`); ngspice, xschem, Yosys with read_slang and Icarus
+Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
+`pyproject.toml` (NumPy, spicelib, pytest), which `make venv` installs into `build/venv`.
+
+## Ports
+
+| Port | Dir | Level | Meaning |
+|---|---|---|---|
+| VINP, VINN | in | 0.3 to 1.3 V, common mode 0.8 V | differential input, 2 Vpp full scale, LSB = 2 V/1024 = 1.953 mV |
+| VREFP, VREFN | in | 1.3 V, 0.3 V | references from the board |
+| AVDD, AVSS | supply | 1.62 to 1.98 V | bias, preamplifiers, latch, DAC switches and their drivers |
+| DVDD, DVSS | supply | equal to AVDD | the sequencer |
+| CLK | in | DVDD logic | 32 MHz for 2 MS/s (40 MHz for 2.5 MS/s), 16 clocks a conversion, duty cycle 45 to 55 % |
+| PD | in | DVDD logic | 1 = power-down: analog currents off, sequencer held in reset; high through power-up |
+| DOUT[9:0] | out | DVDD logic | offset binary: code = floor((VINP - VINN + 1 V)/LSB), clipped to 0..1023 |
+| DONE | out | DVDD logic | high for one clock when DOUT takes a new code; no DONE for the first conversion after PD falls |
+
+The DAC is set at the rising clock edge and the latch is strobed at the falling edge, so the clock's high time is
+the comparator's amplify time. That is why the duty cycle is bounded: the decide and convert benches also run at
+45 and 55 % (rows decision_time_duty and accuracy_duty of `signoff/hodex.toml`).
+
+Power-up: AVDD and DVDD first with PD high, then the references and the input, then PD low. The benches apply the
+references before AVDD, the harder order; the VREFP switches and their gate drivers sit on VREFP, so a reference
+present before AVDD feeds no AVDD well.
+
+### Changes to the plan's block ports
+
+| Block | Change | Why |
+|---|---|---|
+| hodex_cdac | one more input, DUM, picks the dummy unit's reference (VREFN on the P side, VREFP on the N side) | the N-side DAC then gives exactly the complement level, and the transfer has no half-LSB shift |
+| hodex_seq | one more output bus, dacn[9:0], the complement of dac[9:0] | the N-side DAC takes the complement code from the flip-flops, with no inverters between the blocks |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
+| `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
+| `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
+| `benches/` | ngspice decks, one per bench, and `board.spice`, the board around the converter |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
+| `tests/` | pytest tests; `tests/cases/` self-made inputs, `tests/faults/` planted faults |
+| `signoff/` | `hodex.toml`, the locked `hodex.limits.toml` and `pending` |
+| `doc/`, `docs/` | the design review, the review's test table and the design notes |
+
+The locked limits file is kept equal to the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`;
+`signoff run` compares it.

@@ -32,19 +32,25 @@ build/venv/.done: pyproject.toml
 	build/venv/bin/pip install -q -e '.[test,plot]'
 	touch $@
 
-# eight DC inputs at typical, then the wake-up run
+# eight DC inputs at typical with their codes, then the wake-up run
+BASE := --at duty=0.5 --at fclk=32e6
 typ: all venv
-	$(SIM) convert --corner tt_27C_1v80
-	$(SIM) wake --corner tt_27C_1v80
+	rm -rf build/typ
+	$(SIM) convert --corner tt_27C_1v80 $(BASE) --out build/typ/convert
+	python3 -m hodex.post convert build/typ/convert/spec/convert/*/convert.raw
+	$(SIM) wake --corner tt_27C_1v80 --out build/typ/wake
 
 # every transistor bench at every corner
 corners: all venv
-	for bench in convert wake pd decide loops startup; do \
-	  for corner in $(CORNERS); do $(SIM) $$bench --corner $$corner || exit 1; done; done
+	for corner in $(CORNERS); do \
+	  $(SIM) convert --corner $$corner $(BASE) --out build/corners/convert-$$corner || exit 1; \
+	  for bench in wake pd decide loops startup; do \
+	    $(SIM) $$bench --corner $$corner --out build/corners/$$bench-$$corner || exit 1; done; done
 
 # 40 fixed-seed mismatch samples of the comparator at each corner
 mc: all venv
-	for corner in $(CORNERS); do $(SIM) offset --corner $$corner --samples 40 || exit 1; done
+	for corner in $(CORNERS); do \
+	  $(SIM) offset --corner $$corner --samples 40 --out build/mc/$$corner || exit 1; done
 
 test: venv
 	python3 -m pytest -q tests

@@ -65,6 +65,39 @@ conversion in flight mixed two targets. A target change now skips the code check
 
 ## Comparator
 
+**Offset bench took almost 5 minutes a sample.** offset with no mismatch at tt_27C_1v80: the 0.1 ns print step
+capped the internal step and gave 19,000 time points. A 5 ns print step, one flip-flop clock edge a cycle, KLU and
+eight search cycles over +-3 mV took it to 15 to 17 s. A run at reltol 1e-4 with a 0.5 ns step gave the same trip
+points; trtol = 20 and bypass = 1 moved one sample's trip by 0.1 to 0.15 mV and were not used.
+
+**SR latch hysteresis of +-8 mV.** A scratch staircase test of the latch: the first SR latch, made of NAND gates,
+loaded X and Y with a gate capacitance that depended on its own state. Inverters on X and Y now buffer a NOR SR
+latch, and the hysteresis is below the test's 0.25 mV step.
+
+**Latch offset sigma 11.8 mV at the slow corner.** 30 mismatch samples of the latch alone at ss_n40C_1v62: the
+cross-coupled pairs (W = 1.5, L = 0.15) dominated. At W = 2, L = 0.3 it is 5.3 mV.
+
+**Stage gain too low.** A scratch run of one stage: the first pair (W = 6, L = 0.18, 8.3 kohm loads) gave a gain
+times divider of only 4.2, from the short channel's output resistance and body effect. W = 10, L = 0.3 with
+10.2 kohm loads gives about 6.1, flat over corners.
+
+**Comparator leaked 0.5 uA in power-down.** A scratch transient at ff_85C_1v98 with the bias off: every pfet at
+L = 0.15 that sits off leaks. Those pfets moved to L = 0.18: 16 to 20 nA. The operating point could not show it,
+because it left the SR latch metastable at 118 uA.
+
+**Loops bench found every node at 0 V.** Its .op took the t = 0 values of the ramped sources. The loop sources now
+have DC values for the released state, and the .op is checked against the end of a power-up transient.
+
+**Chain gain read noisy.** A single-point top-plate difference in decide gave alpha_top as 0.78, because the
+solver's tolerance on the floating top plates is about 0.1 mV. Averages of 12 points in cycles at code 512 give
+0.958.
+
+**Offset 3 mV from the DAC, not the comparator.** offset with 40 samples at tt_27C_1v80: sigma 0.98 mV, and one
+sample tripped outside the +-3 mV search. Each DAC bit was one kit MIM instance with its multiplier set by `m`,
+and the kit's model takes mismatch from its own `mult` parameter, which the kit's symbol leaves at 1: every bit,
+the 512-unit MSB too, carried the mismatch of one 1.5 x 1.5 um unit (0.25 % instead of about 0.01 %). The DAC now
+uses a project symbol (`hodex_mim_units.sym`) that passes the unit count as `mult` as well: 0.07 mV sigma.
+
 **Converter off by 4 LSB at the fast corner.** convert at ff_85C_1v98: -0.990 V gave code 9 (ideal 5), +0.985 V
 gave 1012 (ideal 1016), and the two inputs next to mid-scale came out 3 LSB away on either side. A run that saved
 the first stage's gates showed their difference drifting by 1 to 2 mV against the top plates' during the trials.

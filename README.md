@@ -19,20 +19,36 @@ the series storage capacitors between the stages hold what is left of each offse
 ## Results
 
 Every figure below comes from ngspice on the schematic netlists (xschem leaf cells, the converter netlist above
-them and the sequencer's gate netlist on the kit's transistor-level cells); nothing here is extracted from a
-layout yet, and the model does not exist yet. The run is the `signoff sim` bench named in the last column at the
-corner given. The limits are the specification's; `signoff/pending` lists every row not met yet.
+them and the sequencer's gate netlist on the kit's transistor-level cells), in the `signoff run` of
+`signoff/hodex.toml` that `make check` makes; the bench is named in the last column. Nothing here is extracted
+from a layout yet, and the model does not exist yet. Where a row runs at several corners, the worst figure is
+given with its corner. The limits are the specification's; `signoff/pending` lists every row not met yet.
 
-| Row | Limit | Figure | Corner | From | Run |
+| Row | Limit | Figure | Corner | From | Bench |
 |---|---|---|---|---|---|
 | accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | schematic | convert |
+| accuracy | within 3 LSB | 1 LSB | every corner | schematic | convert |
 | accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | schematic | convert |
 | active_power | at most 1 mW | 0.604 mW | tt_27C_1v80 | schematic | convert |
-| wake_up | at most 2 us | 1.04 us | tt_27C_1v80 | schematic | wake |
-| power_down_current | at most 5 uA | 0.52 uA | ff_85C_1v98 | schematic | pd |
+| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 | schematic | wake |
+| power_down_current | at most 5 uA | 0.053 uA | ff_85C_1v98 | schematic | pd |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.244 mV | ss_n40C_1v62 | schematic | offset |
+| decision_time | at most 20 ns | 16.7 ns | ss_n40C_1v62 | schematic | decide |
+| storage_loop_phase_margin | at least 60 deg | 91.1 deg | ff_85C_1v98 | schematic | loops |
+| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic | startup |
+| decision_time_duty (own row) | at most 20 ns | 18.3 ns | ss_n40C_1v62, 55 % duty | schematic | decide |
+| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | schematic | convert |
+
+The offset and decision time are bound by the specification on the extracted comparator; these figures are the
+schematic's, and the rows close only when the drawn core's extraction meets them. The model's rows
+(model_sndr, model_agreement) and the logic and flow rows are not built yet.
+
+Other figures of the same run: offset sigma 0.068, 0.073 and 0.067 mV at tt, ss and ff; chain gain (A alpha)^3
+from the top plates to the latch 228, 157 and 296; tail current 97, 58 and 159 uA, self-bias level 1.32, 1.30
+and 1.27 V. The converter's power at ff_85C_1v98 is 1.05 mW (its row is bound at typical only).
 
 The codes of the typical run (`make typ`), for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029,
-+0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 853 and 1016.
++0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 639, 853 and 1016.
 
 ## Use
 

@@ -43,7 +43,7 @@ L = 0.2 (0.13 nA/um) and the VREFP switches to L = 0.18 at W = 48 um: 0.023 uA.
 **The first converter run took over 20 minutes.** convert at tt_27C_1v80 did not finish within the 20-minute
 limit. ngspice caps its internal step at the print step when no maximum step is given, so `tran 0.1n` forced
 7,300 steps for 0.7 us. A 1 ns print step with a 5 ns maximum step took it to 776 steps, and KLU halved the time
-of each: the whole eight-input run now takes about 7.5 minutes on one thread.
+of each: the whole eight-input run now takes 5.3 to 6.5 minutes on one thread in CI.
 
 ## Sequencer
 

@@ -18,14 +18,6 @@ Rdvdd dvdd_s dvdd 1
 Cdvdd dvdd 0 100n
 Viavdd avdd avdd_cmp 0
 
-* references, up before the macro: the VREFP switch wells sit on VREFP
-Vrefp vrefp_s 0 1.3
-Rrefp vrefp_s vrefp 10
-Crefp vrefp 0 100n
-Vrefn vrefn_s 0 0.3
-Rrefn vrefn_s vrefn 10
-Crefn vrefn 0 100n
-
 * inputs at mid-scale
 Vinp vinp_s 0 dc 0.8 pwl(0 0 {tramp} 0.8)
 Rinp vinp_s vinp 50
@@ -72,14 +64,7 @@ Rn1 hi_s n1 50
 Rn0 hi_s n0 50
 Rndum hi_s ndum 50
 
-* front end
-xbias avdd 0 pd vbn hodex_bias
-xvcm avdd 0 vrefp vrefn pd vcm hodex_vcm
-xdacp avdd 0 vinp vrefp vrefn vcm topp trk top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdum hodex_cdac
-xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndum hodex_cdac
-xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
-xff clk q 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
-xffb clk qb 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
+.include benches/comparator_front.spice
 
 * injection points across each stage's probe links: gate side +, switch side -
 Vz1p xdut.x1.gp xdut.x1.fp dc 0 ac 0

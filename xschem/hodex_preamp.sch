@@ -98,8 +98,8 @@ C {lab_pin.sym} -320 -220 0 0 {name=l39 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} -280 -250 0 1 {name=l40 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -280 -190 0 1 {name=l41 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -280 -220 0 1 {name=l42 sig_type=std_logic lab=AVDD}
-T {carries the loop at ss, -40 C, 1.62 V, where the nfet is off;
-L=0.2: at 0.15 its off leakage at ff, 85 C drifts the stored gate} -440 -300 0 0 0.2 0.2 {}
+T {carries the loop at ss, -40 C, 1.62 V, where the nfet is off; L=0.2, as at 0.15
+its off leakage at ff, 85 C drifts the stored gate; W=4 keeps about 3 k at ss} -440 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -420 -220 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -440 -220 0 0 {name=l43 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} -400 -250 0 1 {name=l44 sig_type=std_logic lab=OUTN}

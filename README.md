@@ -102,7 +102,7 @@ present before AVDD feeds no AVDD well.
 | `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
 | `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
-| `benches/` | ngspice decks, one per bench, and `board.spice`, the board around the converter |
+| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
 | `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
 | `tests/` | pytest tests; `tests/cases/` self-made inputs, `tests/faults/` planted faults |
 | `signoff/` | `hodex.toml`, the locked `hodex.limits.toml` and `pending` |

@@ -11,8 +11,8 @@ SIM := signoff sim $(CONFIG)
 XSCHEM_CELLS := hodex_bias hodex_vcm hodex_cdac hodex_comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists typ corners mc check test venv clean
-all: netlists seq
+.PHONY: all netlists layout pex typ corners mc check test venv clean crossings
+all: netlists seq layout
 
 netlists: $(XSCHEM_NETLISTS)
 
@@ -24,6 +24,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@test -s $@
 
 include logic/seq.mk
+
+# comparator core, drawn by Magic from the layout scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/hodex_comparator.mag
+layout: $(LAYOUT)
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/hodex_comparator.tcl > magic.log 2>&1
+	@! grep -i "error" build/layout/magic.log
+	@test -s $@ && test -s build/layout/hodex_comparator.gds
+
+# its extraction, and the comparator benches at typical on it
+pex: netlists layout venv
+	signoff extract signoff/hodex_comparator.toml hodex_comparator
+	signoff sim signoff/hodex_comparator.toml alone --corner tt_27C_1v80 --out build/pex/alone
+	for bench in decide loops; do $(SIM) $$bench --corner tt_27C_1v80 --out build/pex/$$bench || exit 1; done
+	$(SIM) offset --corner tt_27C_1v80 --samples 0 --out build/pex/offset
 
 # Python environment for the benches' posts and the tests
 venv: build/venv/.done
@@ -55,8 +72,22 @@ mc: all venv
 test: venv
 	python3 -m pytest -q tests
 
-check: all venv test
+check: all venv test seq-test seq-gl-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the specification's crossings, outside CI: every run goes on, then one table of all figures
+XCONFIG := crossings/hodex.toml
+XCORNERS := ss_n40C_1v62_rclow ff_85C_1v62_rclow ff_85C_1v62_rchigh ff_n40C_1v98_rclow
+XBENCHES := startup loops decide offset pd wake convert
+crossings: all venv
+	@mkdir -p build/crossings
+	for corner in $(XCORNERS); do for bench in $(XBENCHES); do \
+	  case $$bench in convert) at="$(BASE)";; offset) at="--samples 0";; *) at="";; esac; \
+	  signoff sim -j 1 $(XCONFIG) $$bench --corner $$corner $$at --out build/crossings/$$bench-$$corner \
+	    2>&1 | tee build/crossings/$$bench-$$corner.log; \
+	  echo $${PIPESTATUS[0]} > build/crossings/$$bench-$$corner.rc; done; done
+	python3 crossings/collect.py build/crossings --config $(XCONFIG) --corners "$(XCORNERS)" \
+	  --benches "$(XBENCHES)" -o build/crossings/table.md
 
 clean:
 	rm -rf build

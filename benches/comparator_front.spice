@@ -1,6 +1,5 @@
 * Comparator front end for the offset, decide and loops benches: references, bias, VCM, both DACs,
-* the comparator and its next stage. Expects nodes avdd, avdd_cmp (the comparator's metered AVDD),
-* dvdd, pd, vinp, vinn, trk, top, fb1..fb3, lat, clk and the DAC codes p9..p0, pdum, n9..n0, ndum.
+* the comparator and what Q drives in the converter
 
 * references, up before the macro: the VREFP switch wells sit on VREFP
 Vrefp vrefp_s 0 1.3
@@ -17,6 +16,21 @@ xdacp avdd 0 vinp vrefp vrefn vcm topp trk top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdu
 xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndum hodex_cdac
 xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
 
-* next stage: the sequencer's decision flip-flop, and a like load on QB
-xff clk q 0 0 dvdd dvdd qff sky130_fd_sc_hd__dfxtp_1
-xffb clk qb 0 0 dvdd dvdd qffb sky130_fd_sc_hd__dfxtp_1
+* top-plate routes, as in the converter netlist
+cw_topp topp 0 8f
+cw_topn topn 0 8f
+
+* Q's load in the converter: the sequencer's gate inputs that take cmp (nine o311ai_0 and one mux2_1 in
+* the synthesised netlist) and a 10 fF route; QB drives nothing. Each gate's other inputs are set so that
+* Q switches its output, the larger input capacitance.
+cw_q q 0 10f
+xq1 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq1 sky130_fd_sc_hd__o311ai_0
+xq2 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq2 sky130_fd_sc_hd__o311ai_0
+xq3 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq3 sky130_fd_sc_hd__o311ai_0
+xq4 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq4 sky130_fd_sc_hd__o311ai_0
+xq5 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq5 sky130_fd_sc_hd__o311ai_0
+xq6 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq6 sky130_fd_sc_hd__o311ai_0
+xq7 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq7 sky130_fd_sc_hd__o311ai_0
+xq8 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq8 sky130_fd_sc_hd__o311ai_0
+xq9 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq9 sky130_fd_sc_hd__o311ai_0
+xq10 0 q dvdd 0 0 dvdd dvdd yq10 sky130_fd_sc_hd__mux2_1

@@ -31,7 +31,7 @@ Vpd pd_s 0 dc 0 pwl(0 0 {tramp} {dvdd} {tpd} {dvdd} {tpd+0.5n} 0)
 Rpd pd_s pd 50
 
 * the dc values are the released state, for the .op of the .ac runs
-* sampling state: trk, top and fb1..fb3 high, lat and clk low, trial code 512
+* sampling state: trk, top and fb1..fb3 high, lat low, trial code 512
 Vhi hi_s 0 dc {dvdd} pwl(0 0 {tramp} {dvdd})
 Vlo lo_s 0 0
 Rtrk hi_s trk 50
@@ -40,7 +40,6 @@ Rfb1 hi_s fb1 50
 Rfb2 hi_s fb2 50
 Rfb3 hi_s fb3 50
 Rlat lo_s lat 50
-Rclk lo_s clk 50
 Rp9 hi_s p9 50
 Rp8 lo_s p8 50
 Rp7 lo_s p7 50
@@ -80,6 +79,15 @@ Vz3n xdut.x3.gn xdut.x3.fn dc 0 ac 0
 Iz3p 0 xdut.x3.gp dc 0 ac 0
 Iz3n 0 xdut.x3.gn dc 0 ac 0
 
+* differential probes on the gate and switch sides of each injection point, as nodes of this level:
+* the control section reads only these
+Eg1 g1 0 xdut.x1.gp xdut.x1.gn 1
+Ef1 f1 0 xdut.x1.fp xdut.x1.fn 1
+Eg2 g2 0 xdut.x2.gp xdut.x2.gn 1
+Ef2 f2 0 xdut.x2.fp xdut.x2.fn 1
+Eg3 g3 0 xdut.x3.gp xdut.x3.gn 1
+Ef3 f3 0 xdut.x3.fp xdut.x3.fn 1
+
 .control
 set num_threads=1
 
@@ -118,8 +126,8 @@ foreach k 1 2 3
   alter vz{$k}n acmag = 0.5
   alter vz{$k}n acphase = 180
   ac dec 40 1e3 1e11
-  let vx = v(xdut.x{$k}.gp) - v(xdut.x{$k}.gn)
-  let vy = v(xdut.x{$k}.fp) - v(xdut.x{$k}.fn)
+  let vx = v(g{$k})
+  let vy = v(f{$k})
   let tv = -vy/vx
   set vplot = $curplot
   alter vz{$k}p acmag = 0

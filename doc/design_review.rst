@@ -4,7 +4,7 @@ Design review of the Hodex plan
 The plan was reviewed before any circuit existed, by reading and hand calculation against the
 specification and the kit's models; nothing was simulated in the review itself. Each finding below
 shows a failing case that the plan allowed. The plan now carries every fix, and no limit was eased.
-``docs/review.md`` tracks the state of the test or run that covers each finding.
+``doc/review.md`` tracks the state of the test or run that covers each finding.
 
 First round
 -----------
@@ -116,3 +116,87 @@ Second round
      - serious
      - CLK's duty cycle is specified as 45 to 55 %, and convert and decide run at both ends.
      - rows decision_time_duty (every corner) and accuracy_duty (slow corner)
+
+Third round
+-----------
+
+The first landing was reviewed against the specification and its own runs. Each finding below came
+with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - Each search cycle of the offset bench stored and then made one trial, so whatever the previous
+       decision leaves on a storage node was stored with the offset and never seen: 1 fF from Q to
+       stage 1's gate read the same offset as without it, while it moves the trip point by about
+       4.9 mV with the previous decision in a conversion.
+     - serious
+     - Every search cycle makes a full-scale pre-trial before the search trial, and the search runs
+       once after each sign of pre-trial. vos_mv is the one of larger magnitude; their difference is
+       hysteresis_mv, bounded at 0.5 mV by the project's row comparator_hysteresis.
+     - offset bench, 40 samples at each corner; the 1 fF case run once outside CI (design notes)
+   * - R3-2
+     - The planted fault sr_held failed decision_time only because the trip search ran off its range,
+       so it never tested that the SR latch must change state after a full-scale trial of the other
+       sign.
+     - serious
+     - Fault sr_pullup_long: the SR latch's four pull-ups drawn at L=1.8 instead of 0.18, in the
+       schematic and the layout, which still pass DRC and LVS. The search brackets (decide prints
+       trip_low_mv and trip_high_mv) and the change of state comes late.
+     - decide under the fault, at every corner
+   * - R3-3
+     - The known convert case had its worst error positive, so max(errors) passed for
+       max(abs(errors)); the wake case passed with a tolerance of 10 LSB, with < for <=, and without
+       the last-code and two-good-codes checks.
+     - normal
+     - A known case with a negative worst error, wake cases at exactly 3 and 4 LSB, with a bad last
+       code and with a single good code; hodex.post uses the one tested worst-error function.
+     - pytest
+   * - R3-4
+     - The decks' own measurements (offset search, t_dec_ns, t_start_ns, i_pd_ua) had no known-answer
+       test.
+     - normal
+     - Each deck's control text runs on a stand-in with a known answer in tests/cases/.
+     - pytest
+   * - R3-5
+     - The comparator benches loaded Q and QB with a flip-flop each, and the converter netlist had no
+       wire load on the DAC code lines, PD or CLK.
+     - normal
+     - Q carries the sequencer's gate inputs that take it and a 10 fF route, QB nothing; 15 fF on each
+       of the 20 code lines, PD and CLK.
+     - every comparator and converter bench
+   * - R3-6
+     - The sequencer's Icarus benches did not gate CI, .ci/run did not update the package index, two
+       documentation folders, long file headers.
+     - low
+     - make check runs both Icarus benches, apt-get update first, one doc/ folder, short headers.
+     - CI
+   * - R3-7
+     - The crossings were listed as not runnable, but a configuration of its own with its own corners
+       can move the resistor and capacitor corners apart from the process.
+     - normal
+     - crossings/hodex.toml and make crossings, outside CI.
+     - make crossings, figures in doc/crossings.md
+   * - R3-8
+     - Offset, decide and loops closed TOP for the first time at 1.2 us, after the VCM boost had
+       ended, so the DAC tops dumped their charge into VCM: at ss VCM fell from 0.959 to 0.818 V over
+       the search, and decide's sign runs made their trial at 0.96 V.
+     - serious
+     - The benches drive TRK, TOP and the feedback switches as the sequencer does, high from power-up
+       and cycling from PD release, measure after two warm-up cycles and print VCM at the first
+       measured sampling edge.
+     - offset and decide print vcm_v
+   * - R3-9
+     - In a converter run at ss, after a code near full scale, the top plates swung to -0.15 and
+       1.73 V and stage 1's gate to 2.04 V for about 1.5 ns as sampling started.
+     - low
+     - The DAC code was cleared at the edge where TRK rose, while the reference switches were still on
+       through the break-before-make delay. The sequencer now holds the code through count 0.
+     - converter run at ss (design notes); the sequencer's benches check the held code

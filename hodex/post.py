@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hodex.codes import (BITS, CodeError, check_polarity, codes_on_done, crossings, ideal_code,
-                         value_at)
+                         value_at, worst_error)
 from hodex.raw import RawFileError, read_traces
 
 TRACES = ["done", "top", "vinp", "vinn", "dvdd", "pd"] + [f"dout{bit}" for bit in range(BITS)]
@@ -90,7 +90,8 @@ def main(argv):
                 print(f"input {vdiff:+.4f} V: code {code}, error {error:+d} LSB, DONE at {done_time * 1e6:.3f} us")
             for _, _, code in rows:
                 print(f"code = {code}")
-            print(f"err_max_lsb = {max(abs(error) for error in errors)}")
+            worst, _ = worst_error([vdiff for _, vdiff, _ in rows], [code for _, _, code in rows])
+            print(f"err_max_lsb = {worst}")
         else:
             t_wake, rows = wake_time(traces)
             for done_time, vdiff, code in rows:

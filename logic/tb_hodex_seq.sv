@@ -1,16 +1,4 @@
-// Self-checking bench of the Hodex sequencer (Icarus, -g2012).
-//
-// A reference model, kept from the clock and pd alone, gives every output in
-// each half clock; the bench samples the outputs 1 ns before each clock edge,
-// so each transition is pinned to its edge. cmp comes either from an ideal
-// comparator on the DUT's dac (a target code) or from a random script; the
-// decisions seen at the rising edges give the expected dac and code.
-// Parts: X after pd; normal sequence and codes; done suppression after pd;
-// pd in mid-conversion and short pd pulses; random flip-flop states without
-// pd, which must be normal from the first wrap of the count on (at most two
-// conversions and the synchroniser's two clocks).
-// Prints failures = N and unknown_outputs = N; ends with $fatal on any failure.
-// With -DGATES the DUT is the gate netlist and the random-state part is left out.
+// Self-checking bench of the Hodex sequencer against a reference model (Icarus, -g2012)
 
 `timescale 1ns / 1ps
 
@@ -43,6 +31,8 @@ module tb_hodex_seq;
   integer     edges_unknown = 0;
   integer     codes_checked = 0;
   integer     dones = 0;
+  logic [9:0] held = '0;        // code held through count 0
+  logic       held_known = 1'b1;
 
   // cmp source
   logic       use_target = 1'b1;
@@ -52,7 +42,8 @@ module tb_hodex_seq;
   function automatic logic [9:0] exp_dac(input integer c, input logic [9:0] d);
     logic [9:0] v;
     v = '0;
-    if (c >= 6) begin
+    if (c == 0) v = held;
+    else if (c >= 6) begin
       for (int i = 0; i < 10; i++)
         if (i > 15 - c) v[i] = d[i];
         else if (i == 15 - c) v[i] = 1'b1;
@@ -99,8 +90,10 @@ module tb_hodex_seq;
         expect1("fb2", fb2, ec <= 3 || (ec == 4 && h == 0));
         expect1("top", top, ec <= 4 || (ec == 5 && h == 0));
         expect1("lat", lat, ec >= 6 && h == 1);
-        expect10("dac", dac, exp_dac(ec, dec));
-        expect10("dacn", dacn, ~exp_dac(ec, dec));
+        if (ec != 0 || held_known) begin
+          expect10("dac", dac, exp_dac(ec, dec));
+          expect10("dacn", dacn, ~exp_dac(ec, dec));
+        end
         expect10("dout", dout, exp_dout);
         if (exp_done !== 1'bx) expect1("done", done, exp_done);
       end
@@ -126,12 +119,17 @@ module tb_hodex_seq;
           exp_done = 1'b0;
           exp_dout = '0;
           dec = '0;
+          held = '0;
+          held_known = 1'b1;
         end
       end
       RUN: begin
         if (ec >= 6) dec[15-ec] = cmp;
         exp_done = 1'b0;
         if (ec == 15) begin
+          // bit 0 stays set: its decision goes to dout alone
+          held = {dec[9:1], 1'b1};
+          held_known = 1'b1;
           if (!first) begin
             exp_dout = dec;
             exp_done = 1'b1;
@@ -157,6 +155,7 @@ module tb_hodex_seq;
           dec = '0;
           exp_done = 1'bx;   // ends the partial conversion
           exp_dout = dout;   // left by the partial conversion; must hold
+          held_known = 1'b0; // so is the code held through this count 0
           code_ok_needed = 1'b1;
           if (edges_unknown > 18) fail("lock after random state, edges", edges_unknown, 18);
         end else if (edges_unknown > 40) begin

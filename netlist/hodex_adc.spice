@@ -30,6 +30,29 @@ cw_fb2 FB2 AVSS 15f
 cw_fb3 FB3 AVSS 15f
 cw_lat LAT AVSS 15f
 cw_q Q AVSS 10f
+* estimated wire loads: the DAC code lines, PD and CLK, about 150 um of metal 2 each
+cw_pd PD AVSS 15f
+cw_clk CLK AVSS 15f
+cw_dac9 DAC9 AVSS 15f
+cw_dac8 DAC8 AVSS 15f
+cw_dac7 DAC7 AVSS 15f
+cw_dac6 DAC6 AVSS 15f
+cw_dac5 DAC5 AVSS 15f
+cw_dac4 DAC4 AVSS 15f
+cw_dac3 DAC3 AVSS 15f
+cw_dac2 DAC2 AVSS 15f
+cw_dac1 DAC1 AVSS 15f
+cw_dac0 DAC0 AVSS 15f
+cw_dacn9 DACN9 AVSS 15f
+cw_dacn8 DACN8 AVSS 15f
+cw_dacn7 DACN7 AVSS 15f
+cw_dacn6 DACN6 AVSS 15f
+cw_dacn5 DACN5 AVSS 15f
+cw_dacn4 DACN4 AVSS 15f
+cw_dacn3 DACN3 AVSS 15f
+cw_dacn2 DACN2 AVSS 15f
+cw_dacn1 DACN1 AVSS 15f
+cw_dacn0 DACN0 AVSS 15f
 * estimated wire loads: DAC top plates to the comparator, about 100 um of metal 4 each
 cw_topp TOPP AVSS 8f
 cw_topn TOPN AVSS 8f

@@ -1,16 +1,7 @@
-// Hodex SAR sequencer: 16 clocks a conversion, every state from a wrapping 4-bit count.
-//
-// count  0..3   trk = top = fb1 = fb2 = fb3 = 1 (track, store offsets)
-// count  4      fb1 falls at the rising edge, fb2 at the falling edge
-// count  5      fb3 falls at the rising edge, top at the falling edge
-// count  6..15  trk = 0; trial k = count - 5, MSB first; dac set at the rising edge,
-//               lat high from the falling edge to the next rising edge
-// next 0        LSB registered, dout loaded, done high for one clock
-//
-// pd asserts the reset at once and releases it in step with clk. The first
-// conversion after release gives no done and leaves dout alone.
-// Every output leaves a flip-flop, or a single gate fed by flip-flops whose
-// edges never coincide (fb2, top, lat), so outputs are glitch-free.
+// Hodex SAR sequencer. Every state follows from a wrapping 4-bit count of 16 clocks a conversion: four
+// clocks of tracking with offset storage, fb1, fb2, fb3 and top released on successive half clocks, then ten
+// trials with the DAC set at the rising edge and the latch strobed at the falling edge. PD resets it at once
+// and releases it in step with the clock; the first conversion after release gives no done.
 
 `timescale 1ns / 1ps
 
@@ -75,13 +66,15 @@ module hodex_seq (
         first <= 1'b0;
         if (!first) dout <= {sar[9:1], cmp};
       end
-      // SAR register: each bit set at the edge before its trial, kept by a 1
-      // decision, and all cleared at the end of count 15, before the next trial 1;
-      // bit 0's decision goes straight to dout
-      sar[9] <= (cnt == 4'd5) | (sar[9] & (cnt != 4'd15) & !((cnt == 4'd6) & !cmp));
+      // SAR register: each bit set at the edge before its trial and kept by a 1
+      // decision; bit 0's decision goes straight to dout. The code is held through
+      // count 0 and cleared at its end: the DAC's reference switches are still on
+      // as trk rises, and a code cleared at that edge kicks the top plates a whole
+      // reference step before the top-plate switches close.
+      sar[9] <= (cnt == 4'd5) | (sar[9] & (cnt != 4'd0) & !((cnt == 4'd6) & !cmp));
       for (int i = 1; i < 9; i++)
-        sar[i] <= (cnt == 4'(14 - i)) | (sar[i] & (cnt != 4'd15) & !((cnt == 4'(15 - i)) & !cmp));
-      sar[0] <= (cnt == 4'd14) | (sar[0] & (cnt != 4'd15));
+        sar[i] <= (cnt == 4'(14 - i)) | (sar[i] & (cnt != 4'd0) & !((cnt == 4'(15 - i)) & !cmp));
+      sar[0] <= (cnt == 4'd14) | (sar[0] & (cnt != 4'd0));
     end
 
   always_ff @(negedge clk or negedge rst_n)

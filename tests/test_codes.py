@@ -117,3 +117,47 @@ def test_wake_time(tmp_path):
     # bad code at the second conversion's end, good from the third: 1.7 us - 0.1 us release
     assert t_wake == pytest.approx(1.6e-6, abs=2e-9)
     assert len(rows) == 4
+
+
+def test_negative_worst_error(tmp_path, capsys):
+    raw = simulate("convert_negative.sp", tmp_path)
+    rows, errors = convert_figures(read_traces(raw, TRACES), count=8)
+    assert errors == [1, 0, -3, 2, 0, -1, 1, 0]
+    worst, where = worst_error([vdiff for _, vdiff, _ in rows], [code for _, _, code in rows])
+    assert worst == 3
+    assert where == pytest.approx(-0.333, abs=1e-4)
+    assert main(["post", "convert", str(raw)]) == 0
+    assert "err_max_lsb = 3\n" in capsys.readouterr().out
+
+
+# wake cases: release at 0.1 us, conversion k (from 0) ends with DONE at 0.2 us + (k + 1) x 0.5 us
+
+def test_wake_codes_3_lsb_off_are_good(tmp_path):
+    raw = simulate("wake_3lsb.sp", tmp_path)
+    t_wake, rows = wake_time(read_traces(raw, TRACES))
+    # +3 and -3 LSB codes after a bad one: good from the third conversion
+    assert t_wake == pytest.approx(1.6e-6, abs=2e-9)
+    assert len(rows) == 3
+
+
+def test_wake_code_4_lsb_off_is_bad(tmp_path):
+    raw = simulate("wake_4lsb.sp", tmp_path)
+    t_wake, _ = wake_time(read_traces(raw, TRACES))
+    # -4 LSB at the third conversion: good from the fourth
+    assert t_wake == pytest.approx(2.1e-6, abs=2e-9)
+
+
+def test_wake_bad_last_code_fails(tmp_path, capsys):
+    raw = simulate("wake_last_bad.sp", tmp_path)
+    with pytest.raises(CodeError, match="last code"):
+        wake_time(read_traces(raw, TRACES))
+    assert main(["post", "wake", str(raw)]) == 1
+    assert "t_wake_us" not in capsys.readouterr().out
+
+
+def test_wake_single_good_code_fails(tmp_path, capsys):
+    raw = simulate("wake_one_good.sp", tmp_path)
+    with pytest.raises(CodeError, match="fewer than two good codes"):
+        wake_time(read_traces(raw, TRACES))
+    assert main(["post", "wake", str(raw)]) == 1
+    assert "t_wake_us" not in capsys.readouterr().out

@@ -57,23 +57,3 @@ C {lab_pin.sym} 1100 40 0 0 {name=lx4e sig_type=std_logic lab=LAT}
 C {lab_pin.sym} 1300 -40 0 1 {name=lx4f sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1300 0 0 1 {name=lx4g sig_type=std_logic lab=QB}
 T {latch and SR latch} 1160 130 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 200 0 0 0.3 0.3 {}
-C {capa.sym} 100 300 0 0 {name=C1 m=1 value=2f}
-C {lab_pin.sym} 100 270 0 0 {name=lc1p sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 100 330 0 0 {name=lc1m sig_type=std_logic lab=AVSS}
-C {capa.sym} 200 300 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} 200 270 0 0 {name=lc2p sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 200 330 0 0 {name=lc2m sig_type=std_logic lab=AVSS}
-C {capa.sym} 300 300 0 0 {name=C3 m=1 value=2f}
-C {lab_pin.sym} 300 270 0 0 {name=lc3p sig_type=std_logic lab=O2P}
-C {lab_pin.sym} 300 330 0 0 {name=lc3m sig_type=std_logic lab=AVSS}
-C {capa.sym} 400 300 0 0 {name=C4 m=1 value=2f}
-C {lab_pin.sym} 400 270 0 0 {name=lc4p sig_type=std_logic lab=O2N}
-C {lab_pin.sym} 400 330 0 0 {name=lc4m sig_type=std_logic lab=AVSS}
-C {capa.sym} 500 300 0 0 {name=C5 m=1 value=2f}
-C {lab_pin.sym} 500 270 0 0 {name=lc5p sig_type=std_logic lab=O3P}
-C {lab_pin.sym} 500 330 0 0 {name=lc5m sig_type=std_logic lab=AVSS}
-C {capa.sym} 600 300 0 0 {name=C6 m=1 value=2f}
-C {lab_pin.sym} 600 270 0 0 {name=lc6p sig_type=std_logic lab=O3N}
-C {lab_pin.sym} 600 330 0 0 {name=lc6m sig_type=std_logic lab=AVSS}
-T {estimated wire loads: stage-to-stage routes, 2 fF each} 0 360 0 0 0.2 0.2 {}

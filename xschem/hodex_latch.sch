@@ -168,17 +168,3 @@ C {lab_pin.sym} 1140 -120 0 0 {name=l112g sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1180 -150 0 1 {name=l112d sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1180 -90 0 1 {name=l112s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1180 -120 0 1 {name=l112b sig_type=std_logic lab=AVSS}
-T {Estimated wire loads} -440 180 0 0 0.3 0.3 {}
-C {capa.sym} -400 260 0 0 {name=C1 m=1 value=2f}
-C {lab_pin.sym} -400 230 0 0 {name=lc1p sig_type=std_logic lab=X}
-C {lab_pin.sym} -400 290 0 0 {name=lc1m sig_type=std_logic lab=AVSS}
-C {capa.sym} -300 260 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} -300 230 0 0 {name=lc2p sig_type=std_logic lab=Y}
-C {lab_pin.sym} -300 290 0 0 {name=lc2m sig_type=std_logic lab=AVSS}
-C {capa.sym} -200 260 0 0 {name=C3 m=1 value=5f}
-C {lab_pin.sym} -200 230 0 0 {name=lc3p sig_type=std_logic lab=Q}
-C {lab_pin.sym} -200 290 0 0 {name=lc3m sig_type=std_logic lab=AVSS}
-C {capa.sym} -100 260 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} -100 230 0 0 {name=lc4p sig_type=std_logic lab=QB}
-C {lab_pin.sym} -100 290 0 0 {name=lc4m sig_type=std_logic lab=AVSS}
-T {estimated wire loads: X, Y 2 fF; Q, QB to the core's edge 5 fF} -440 320 0 0 0.2 0.2 {}

@@ -160,29 +160,3 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l71 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} 1220 -130 0 1 {name=l72 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 1220 -70 0 1 {name=l73 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l74 sig_type=std_logic lab=AVSS}
-
-T {Estimated wire loads} -200 100 0 0 0.3 0.3 {}
-C {capa.sym} -160 160 0 0 {name=C3 m=1 value=8f}
-C {lab_pin.sym} -160 130 0 0 {name=l75 sig_type=std_logic lab=INP}
-C {lab_pin.sym} -160 190 0 0 {name=l76 sig_type=std_logic lab=AVSS}
-T {estimated wire load: C1 bottom plate
-(metal3) to substrate, 14 x 14 um} -140 150 0 0 0.2 0.2 {}
-C {capa.sym} 600 160 0 0 {name=C4 m=1 value=8f}
-C {lab_pin.sym} 600 130 0 0 {name=l77 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 600 190 0 0 {name=l78 sig_type=std_logic lab=AVSS}
-T {estimated wire load: C2 bottom plate} 620 150 0 0 0.2 0.2 {}
-C {capa.sym} 140 -120 0 0 {name=C5 m=1 value=3f}
-C {lab_pin.sym} 140 -150 0 0 {name=l79 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 140 -90 0 0 {name=l80 sig_type=std_logic lab=AVSS}
-T {estimated wire load} 160 -130 0 0 0.2 0.2 {}
-C {capa.sym} 440 -120 0 0 {name=C6 m=1 value=3f}
-C {lab_pin.sym} 440 -150 0 0 {name=l81 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 440 -90 0 0 {name=l82 sig_type=std_logic lab=AVSS}
-T {estimated wire load} 460 -130 0 0 0.2 0.2 {}
-C {capa.sym} -40 80 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} -40 50 0 0 {name=l83 sig_type=std_logic lab=GP}
-C {lab_pin.sym} -40 110 0 0 {name=l84 sig_type=std_logic lab=AVSS}
-C {capa.sym} 240 80 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 240 50 0 0 {name=l85 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 240 110 0 0 {name=l86 sig_type=std_logic lab=AVSS}
-T {estimated wire loads: gates} 40 80 0 0 0.2 0.2 {}

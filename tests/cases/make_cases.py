@@ -73,6 +73,11 @@ def main():
     known = [(v, ideal(v) + o) for v, o in zip(INPUTS, offsets)]
     (here / "convert_known.sp").write_text(deck("eight codes with known errors", known))
 
+    # the worst error negative: -3 LSB beside at most +2
+    offsets = [1, 0, -3, 2, 0, -1, 1, 0]
+    negative = [(v, ideal(v) + o) for v, o in zip(INPUTS, offsets)]
+    (here / "convert_negative.sp").write_text(deck("eight codes, worst error negative", negative))
+
     # swapped latch polarity: every decision inverted, so codes run from 1023 down to 0
     swapped = [(v, 1023 if v < 0 else 0) for v in INPUTS]
     (here / "convert_swapped.sp").write_text(deck("swapped comparator polarity", swapped))
@@ -81,6 +86,18 @@ def main():
     wake = [(0.25, None), (0.25, ideal(0.25) - 40), (0.25, ideal(0.25) + 1), (0.25, ideal(0.25)),
             (0.25, ideal(0.25) - 2)]
     (here / "wake_known.sp").write_text(deck("wake-up with one bad first code", wake))
+
+    # wake at the tolerance's edge, a code mid-LSB: 3 LSB off either way is good, 4 LSB off is not
+    v = -0.333
+    cases = {
+        "wake_3lsb": ("codes 3 LSB off are good", [None, -40, 3, -3]),
+        "wake_4lsb": ("a code 4 LSB off is bad", [None, -40, -4, 1, 0]),
+        "wake_last_bad": ("good codes, then a bad last code", [None, -40, 0, 1, 5]),
+        "wake_one_good": ("a single good code at the end", [None, -40, 6, -5, 0]),
+    }
+    for name, (title, offsets) in cases.items():
+        codes = [(v, None if o is None else ideal(v) + o) for o in offsets]
+        (here / f"{name}.sp").write_text(deck(f"wake-up, {title}", codes))
 
 
 if __name__ == "__main__":

@@ -55,11 +55,14 @@ The codes of the typical run (`make typ`), for VINP - VINN of -0.990, -0.700, -0
 Two commands matter:
 
     make typ      # the eight-input conversion at typical, printing the codes, then the wake-up run
-    make check    # builds everything, runs the Python tests and signoff run on every configuration in signoff/
+    make check    # builds everything, runs the Python tests, the sequencer's Icarus benches and signoff run
+                  # on every configuration in signoff/
 
 `make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
 at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
-and `make seq` (the build steps), `make seq-test` (the sequencer's RTL bench in Icarus).
+and `make seq` (the build steps), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
+same bench on the gate netlist), `make crossings` (the startup, loops, decide, offset, pd, wake and convert benches
+at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -104,9 +107,10 @@ present before AVDD feeds no AVDD well.
 | `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
 | `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
 | `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
-| `tests/` | pytest tests; `tests/cases/` self-made inputs, `tests/faults/` planted faults |
+| `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
 | `signoff/` | `hodex.toml`, the locked `hodex.limits.toml` and `pending` |
-| `doc/`, `docs/` | the design review, the review's test table and the design notes |
+| `crossings/` | `hodex.toml`, the crossing corners over `signoff/hodex.toml`, and `collect.py`, the table of their figures |
+| `doc/` | the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`) and the figures at the crossings (`crossings.md`) |
 
 The locked limits file is kept equal to the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`;
 `signoff run` compares it.

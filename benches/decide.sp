@@ -4,7 +4,9 @@ Hodex comparator decision time for 250 uV beyond the trip point, each sign after
 
 .param fclk=32e6 duty=0.5
 .param nwarm=2 nstep=7 vrange=3m
-.option klu
+* reltol 3e-4: at 1e-3 the solver's tolerance on the latch's 2 V nodes let decisions on latch inputs
+* under about 30 mV go either way at ss, -40 C with the passives low and at ff, -40 C, 1.98 V
+.option klu reltol=3e-4
 .include benches/comparator_cycle.spice
 .include benches/comparator_front.spice
 .csparam T={T} tcyc={tcyc} c0={c0} nwarm={nwarm} nstep={nstep} vrange={vrange} dvdd={dvdd} vdd={vdd}

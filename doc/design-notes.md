@@ -38,6 +38,24 @@ switch (DAC and VCM) now run from VREFP.
 52 nA/um there, which made 4.75 uA of power-down current in the DAC and VCM cells alone. Logic PMOS went to
 L = 0.2 (0.13 nA/um) and the VREFP switches to L = 0.18 at W = 48 um: 0.023 uA.
 
+**Top plates left the rails as sampling started.** A converter run at ss_n40C_1v62 after a code near full
+scale: the top plates swung to -0.15 and 1.73 V and stage 1's gate to 2.04 V for about 1.5 ns. The sequencer
+cleared the DAC code at the same edge where TRK rose, and the reference switches stay on through the
+break-before-make delay, so every bottom plate stepped to one reference before the input gates closed. The
+sequencer now holds the code through count 0 and clears it at its end. The same run repeated with inputs of
++0.95, 0 and -0.95 V (a scratch copy of the convert bench, schematic comparator) kept the top plates between 0.18
+and 1.26 V; stage 1's gate still reaches 1.77 V, 0.15 V above AVDD, during the MSB trial, which is the trial's
+residue and not the sampling edge.
+
+**Conversions remember the previous input.** Held-out conversions of one input gave codes one apart. A scratch
+copy of the convert bench at ss_n40C_1v62 (extracted comparator) converted +0.95, 0, -0.95 and 0 V: 1 ns before
+TOP opens, while both top plates are still switched to VCM, they stand +0.09 mV apart after the +0.95 V input and
+-0.14 mV apart after the -0.95 V input, so the sample carries about 0.1 LSB of the previous input. The memory is
+in the DAC's top-plate sampling: with the references ideal (1 mohm) or the input source ideal the figures stay
+within 0.02 mV of these, with VCM from an ideal source they grow to +-0.24 mV, and the comparator's own
+hysteresis reads below 0.05 mV in the offset bench. At tt_27C_1v80 the same test shows no difference at 0.01 mV.
+It is left as it is: 0.1 LSB after a full-scale step stays far inside the accuracy rows.
+
 ## Converter benches
 
 **The first converter run took over 20 minutes.** convert at tt_27C_1v80 did not finish within the 20-minute
@@ -62,6 +80,9 @@ set, keep and clear (1,537 to 1,466 transistors) took it to about 6 minutes.
 
 **RTL bench reported 36 wrong codes.** The bench changed its target code in the middle of a conversion, so the
 conversion in flight mixed two targets. A target change now skips the code check of that conversion.
+
+**The sequencer cleared the code too early.** See the DAC note on the top plates: the SAR register now clears at
+the end of count 0, and the RTL bench expects the previous code, with bit 0 set, through count 0.
 
 ## Comparator
 
@@ -105,3 +126,49 @@ The feedback switches' PMOS (L = 0.15, W = 3) leak tens of nA/um at 85 C when of
 by hundreds of mV during the large trials, so each stage's stored gate voltage drifted with the decisions. At
 L = 0.2 (W = 4 for the same on-resistance at ss) the leakage is about 400 times lower, and the same run gave all
 eight codes within 1 LSB.
+
+**The offset bench stored the previous decision with the offset.** Each search cycle stored and then made one
+trial, so anything the previous decision leaves on a storage node was stored and cancelled. The bench now makes a
+full-scale pre-trial before each search trial and searches once after each sign. In a copy with 1 fF added from Q
+to stage 1's gate P (offset, no mismatch, tt_27C_1v80, extracted core, search range +-6 mV) the trip points are
++4.55 mV after Q low and -4.55 mV after Q high: hysteresis_mv = -9.09. Without it the same run reads 0.
+
+**Behavioural code sources made the offset bench four times slower.** The first pre-trial bench chose the trial
+code with B-sources, then with E-sources whose gain the control section altered: 4 minutes and 67 s a sample at
+tt_27C_1v80, against 15 s before. A nominal 1 us run showed 22 ms a time point with E-sources and 10 ms with PWL
+sources. The code lines are now plain PWL sources whose pattern repeats every two cycles, A with the pre-trial at
+code 1023 and B at code 0, and the two searches run in alternate cycles.
+
+**Latch decisions went either way below about 30 mV.** decide at ff, -40 C, 1.98 V with the passives low (a
+crossing) printed no time for one sign: the search had settled on a trip point where the latch input was +32 mV,
+and in the measured cycles the latch decided +22 mV low and -16 mV high. The same deck in two ngspice modes took
+different search paths. At reltol 1e-3 the solver's tolerance on the latch's 2 V nodes is 2 mV, about the
+imbalance that a few tens of mV at the latch input build before regeneration. At reltol 3e-4 and at 1e-4 the
+offset run at ss, -40 C with the passives low gives the same trip point and a latch input of -8 mV at the last
+strobe (against -48 mV at 1e-3); 3e-4 costs 1.4 times the run time, 1e-4 2.5 times. The offset and decide benches
+run at 3e-4.
+
+## Layout
+
+**The single-row input pair was not mirror-equal.** The first stage layout had A B B A fingers with dummies at
+the ends: GP's fingers sat beside the dummies and GN's did not, 3.34 against 2.95 fF to AVSS. The pair is now a
+cross quad of two rows (D A B D over D B A D); the extracted GP and GN agree within 0.015 fF on every net but
+AVSS (6.88 and 7.13 fF), where GN's one crossing runs under the AVSS shield.
+
+**Magic adds metal4-to-metal3 coupling across each storage capacitor.** The extraction gives 18.2 fF from each
+stage's gate to its input on top of the 402 fF capacitor: the metal4 over the MIM's top plate is counted against
+the metal3 bottom plate, which the plate itself screens. It is mirror-equal and makes the extracted storage
+capacitors about 4.5 % larger; it is left in, since the judged netlist is Magic's.
+
+**Wire-load estimates against the extraction.** The latch's X and Y were estimated at 2 fF and extract at 6.5 fF;
+Q and QB were estimated at 5 fF and extract at 3.9 fF. The whole core extracts 593 fF of wiring capacitance. No
+coupling from FB1 to FB3, LAT, Q or QB onto a stage's gate reaches 0.02 fF.
+
+**Inner probes under extraction.** The loops bench read v(xdut.x1.gp) in its control section; in the extracted
+netlist that net is x1_gp, and signoff renames the element lines' nodes but not the control text. The bench now
+takes its probes as E-source outputs at its own level.
+
+**The decide fault did not slow the decision.** The latch's reset pfets at L=2 moved decide at tt_27C_1v80 by
+0.15 ns (the reset has half a clock). The SR latch's four pull-up pfets at L=1.8 take it from 17.0 to 25.8 ns at
+ss_n40C_1v62 on the extracted core, with the search still bracketing; the latch script places that row's columns
+from the pull-ups' length, so the fault draws cleanly.

@@ -66,7 +66,7 @@ at the specification's four crossing corners, outside CI; figures in `doc/crossi
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`); ngspice, xschem, Yosys with read_slang and Icarus
+that everything that failed is listed in `signoff/pending`); ngspice, xschem, Magic, netgen, Yosys with read_slang and Icarus
 Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
 `pyproject.toml` (NumPy, spicelib, pytest), which `make venv` installs into `build/venv`.
 

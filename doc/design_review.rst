@@ -108,7 +108,8 @@ Second round
      - serious
      - offset (40 samples, every corner) and decide run on the extracted hodex_comparator in the
        analog configuration with the same limits, and only those figures close the two rows.
-     - the analog configuration of the drawn comparator (not built yet; listed as pending)
+     - the layout key of hodex_comparator in signoff/hodex.toml (every row runs on its extraction)
+       and its analog configuration, signoff/hodex_comparator.toml (DRC, LVS, extraction)
    * - R2-2
      - The amplify phase is the clock's high time, and the clock's duty cycle was never given. At
        40 % duty the slow corner is left about 2.5 ns for three preamplifier stages; at 55 % the

@@ -18,37 +18,45 @@ the series storage capacitors between the stages hold what is left of each offse
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (xschem leaf cells, the converter netlist above
-them and the sequencer's gate netlist on the kit's transistor-level cells), in the `signoff run` of
-`signoff/hodex.toml` that `make check` makes; the bench is named in the last column. Nothing here is extracted
-from a layout yet, and the model does not exist yet. Where a row runs at several corners, the worst figure is
+Every figure below comes from the `signoff run` of `signoff/hodex.toml` that `make check` made in CI at commit
+038e76b (CI took 2693 s on 8 cores). In every bench the comparator is the Magic extraction of the drawn core
+(`layout/hodex_comparator.tcl`, wiring capacitance only); the bias, VCM and DAC cells are xschem schematics with
+their estimated wire loads, and the sequencer is its gate netlist on the kit's transistor-level cells. The
+"From" column says so as "extracted comparator". Where a row runs at several corners, the worst figure is
 given with its corner. The limits are the specification's; `signoff/pending` lists every row not met yet.
 
 | Row | Limit | Figure | Corner | From | Bench |
 |---|---|---|---|---|---|
-| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | schematic | convert |
-| accuracy | within 3 LSB | 1 LSB | every corner | schematic | convert |
-| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | schematic | convert |
-| active_power | at most 1 mW | 0.604 mW | tt_27C_1v80 | schematic | convert |
-| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 | schematic | wake |
-| power_down_current | at most 5 uA | 0.053 uA | ff_85C_1v98 | schematic | pd |
-| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.244 mV | ss_n40C_1v62 | schematic | offset |
-| decision_time | at most 20 ns | 16.7 ns | ss_n40C_1v62 | schematic | decide |
-| storage_loop_phase_margin | at least 60 deg | 91.1 deg | ff_85C_1v98 | schematic | loops |
-| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic | startup |
-| decision_time_duty (own row) | at most 20 ns | 18.3 ns | ss_n40C_1v62, 55 % duty | schematic | decide |
-| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | schematic | convert |
+| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | convert |
+| accuracy | within 3 LSB | 1 LSB | every corner | extracted comparator | convert |
+| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | convert |
+| active_power | at most 1 mW | 0.606 mW | tt_27C_1v80 | extracted comparator | convert |
+| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 | extracted comparator | wake |
+| power_down_current | at most 5 uA | 0.042 uA | ff_85C_1v98 | extracted comparator | pd |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.325 mV | ss_n40C_1v62 | extracted comparator | offset |
+| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | decide |
+| storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | loops |
+| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell alone) | startup |
+| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | decide |
+| accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | convert |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | offset |
 
-The offset and decision time are bound by the specification on the extracted comparator; these figures are the
-schematic's, and the rows close only when the drawn core's extraction meets them. The model's rows
-(model_sndr, model_agreement) and the logic and flow rows are not built yet.
+The model's rows (model_sndr, its stretch, model_agreement) and the logic and flow rows are not built yet and
+stand in `signoff/pending`; so `signoff run signoff/hodex.toml` ends SIGNOFF OPEN, not SIGNOFF PASS. The drawn
+core's own configuration, `signoff/hodex_comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean,
+LVS matched, the extraction, and its rows on the core alone (alone_decision_time, alone_chain_gain).
 
-Other figures of the same run: offset sigma 0.068, 0.073 and 0.067 mV at tt, ss and ff; chain gain (A alpha)^3
-from the top plates to the latch 228, 157 and 296; tail current 97, 58 and 159 uA, self-bias level 1.32, 1.30
-and 1.27 V. The converter's power at ff_85C_1v98 is 1.05 mW (its row is bound at typical only).
+Other figures of the same run: offset mean and sigma -0.020 and 0.083 mV (tt), -0.041 and 0.095 mV (ss),
+-0.015 and 0.097 mV (ff), 40 samples each; chain gain (A alpha)^3 from the top plates to the latch 233, 156 and
+302; tail current 97, 59 and 158 uA, self-bias level 1.29, 1.29 and 1.24 V; VCM at the measured sampling edge
+0.800, 0.796 and 0.801 V. The converter's power at ff_85C_1v98 is 1.05 mW (its row is bound at typical only).
+The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
 
-The codes of the typical run (`make typ`), for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029,
-+0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 639, 853 and 1016.
+The drawn comparator core is 6424 um^2 with 593 fF of extracted wiring capacitance (Magic, C-only); its
+layout is `doc/hodex_comparator_layout.png`.
+
+The codes of the same run at tt_27C_1v80, for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029, +0.250,
++0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 852 and 1016.
 
 ## Use
 
@@ -60,14 +68,16 @@ Two commands matter:
 
 `make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
 at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
-and `make seq` (the build steps), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
+and `make seq` (the build steps), `make layout` (the comparator core drawn by Magic in batch into
+`build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
+at typical), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
 same bench on the gate netlist), `make crossings` (the startup, loops, decide, offset, pd, wake and convert benches
 at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`); ngspice, xschem, Magic, netgen, Yosys with read_slang and Icarus
-Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
+that everything that failed is listed in `signoff/pending`); ngspice, xschem, Magic, netgen, Yosys with
+read_slang and Icarus Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
 `pyproject.toml` (NumPy, spicelib, pytest), which `make venv` installs into `build/venv`.
 
 ## Ports
@@ -108,9 +118,10 @@ present before AVDD feeds no AVDD well.
 | `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
 | `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
-| `signoff/` | `hodex.toml`, the locked `hodex.limits.toml` and `pending` |
+| `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl` |
+| `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |
 | `crossings/` | `hodex.toml`, the crossing corners over `signoff/hodex.toml`, and `collect.py`, the table of their figures |
-| `doc/` | the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`) and the figures at the crossings (`crossings.md`) |
+| `doc/` | the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`), the figures at the crossings (`crossings.md`), the layout plot and its script (`layout_plot.py`) |
 
 The locked limits file is kept equal to the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`;
 `signoff run` compares it.

@@ -63,6 +63,13 @@ limit. ngspice caps its internal step at the print step when no maximum step is 
 7,300 steps for 0.7 us. A 1 ns print step with a 5 ns maximum step took it to 776 steps, and KLU halved the time
 of each: the whole eight-input run now takes 5.3 to 6.5 minutes on one thread in CI.
 
+**CI took 45 minutes on the extracted comparator.** The CI run at commit 038e76b took 2693 s, 2469 s of it in
+signoff's spec check of `signoff/hodex.toml`: 120 offset samples at 85 to 96 s each (eight at once on 8 cores,
+reltol 3e-4, about 23 minutes), the convert runs at about 10 minutes and the wake runs at about 6 minutes each.
+Against the schematic comparator at reltol 1e-3 the offset sample took 15 s and the whole CI 18 minutes. It is
+left as it is, within the 120-minute bound of CI; the offset search (+/-3 mV in 7 steps for each pre-trial sign,
+after two warm-up cycles) is where time would be won.
+
 ## Sequencer
 
 **Synthesis check failed on undriven nets.** Yosys `check -assert` reported 37 nets used with no driver, because

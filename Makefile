@@ -86,8 +86,8 @@ crossings: all venv
 	  signoff sim -j 1 $(XCONFIG) $$bench --corner $$corner $$at --out build/crossings/$$bench-$$corner \
 	    2>&1 | tee build/crossings/$$bench-$$corner.log; \
 	  echo $${PIPESTATUS[0]} > build/crossings/$$bench-$$corner.rc; done; done
-	python3 crossings/collect.py build/crossings --config $(XCONFIG) --corners "$(XCORNERS)" \
-	  --benches "$(XBENCHES)" -o build/crossings/table.md
+	python3 crossings/collect.py build/crossings --corners "$(XCORNERS)" --benches "$(XBENCHES)" \
+	  -o build/crossings/table.md
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@ delete
 erase *
 box 0 0 0 0
 
+# the top cell's own helpers: Tcl procs are global, and the latch script sourced above redefines r and
+# v1 with its own pads, so the ones this script draws with are set here again
 proc r {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer

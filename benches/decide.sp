@@ -93,7 +93,8 @@ if valid > 0
   echo "trip_high_mv = $&trip_b_mv"
 end
 
-* decision time: the DAC edge of trial 2 to the SR latch's change of state; no change, no value
+* decision time: the DAC edge of trial 2 to the SR latch's change of state; no change of either sign,
+* no value of either, so that the row is never judged on one sign alone
 let jp = nwarm + nread
 let jn = jp + 1
 let thr = vdd/2
@@ -105,15 +106,17 @@ meas tran q_edge_p find v(q) at=$&tedge_p
 meas tran q_end_p find v(q) at=$&tend_p
 meas tran q_edge_n find v(q) at=$&tedge_n
 meas tran q_end_n find v(q) at=$&tend_n
-if (valid > 0) & (q_edge_p < thr) & (q_end_p > thr)
+let ok_p = (q_edge_p lt thr) & (q_end_p gt thr)
+let ok_n = (q_edge_n gt thr) & (q_end_n lt thr)
+if (valid > 0) & ok_p & ok_n
   meas tran tq_p when v(q)=$&thr rise=1 from=$&tedge_p to=$&tend_p
-  let tdec_p = 1e9*(tq_p - tedge_p)
-  echo "t_dec_ns = $&tdec_p"
-end
-if (valid > 0) & (q_edge_n > thr) & (q_end_n < thr)
   meas tran tq_n when v(q)=$&thr fall=1 from=$&tedge_n to=$&tend_n
+  let tdec_p = 1e9*(tq_p - tedge_p)
   let tdec_n = 1e9*(tq_n - tedge_n)
+  echo "t_dec_ns = $&tdec_p"
   echo "t_dec_ns = $&tdec_n"
+else
+  echo "no decision time: the SR latch changed state after the + sign: $&ok_p, after the - sign: $&ok_n"
 end
 
 * chain gain (A alpha)^3 from the top plates to the latch input, between the two A cycles at

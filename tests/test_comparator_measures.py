@@ -50,3 +50,10 @@ def test_decide_change_after_the_trial_gives_no_time(tmp_path):
     run = run_deck("benches/decide.sp", FRONT, tmp_path, standin(sv_delay="17n"))
     assert "t_dec_ns" not in run.figures
     assert run.figures["trip_low_mv"] == [pytest.approx(0.9, abs=STEP / 2)]
+
+
+def test_decide_one_sign_late_gives_no_time(tmp_path):
+    # Q rises 17 ns after the strobe (2 + 15) and falls on time: the + sign run does not decide within its trial
+    run = run_deck("benches/decide.sp", FRONT, tmp_path, standin(sv_rise="15n"))
+    assert "t_dec_ns" not in run.figures
+    assert run.figures["trip_low_mv"] == [pytest.approx(0.9, abs=STEP / 2)]

@@ -1,8 +1,9 @@
 * Stand-in for the comparator front end of the offset and decide benches: a behavioural comparator with a
 * known input offset, hysteresis, chain gain and delay. Parameters (defaults below, or set by the test):
 * sv_os input-referred trip point at the mean of the two histories, sv_hyst trip after Q high less trip
-* after Q low, sv_alpha top-plate share, sv_gain top plates to the latch input, sv_delay strobe to Q
-.param sv_os=1m sv_hyst=0.2m sv_alpha=0.95 sv_gain=200 sv_delay=2n
+* after Q low, sv_alpha top-plate share, sv_gain top plates to the latch input, sv_delay strobe to Q,
+* sv_rise extra delay of Q's rising edge only
+.param sv_os=1m sv_hyst=0.2m sv_alpha=0.95 sv_gain=200 sv_delay=2n sv_rise=1p
 
 Vsvcm vcm 0 0.8
 Vsvbn vbn 0 0
@@ -25,6 +26,6 @@ Abridge [d lat] [dd clk] adc1
 Aff dd clk NULL NULL q_d qb_d dff1
 Aout [q_d qb_d] [q qb] dac1
 .model adc1 adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-.model dff1 d_dff(clk_delay={sv_delay} set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model dff1 d_dff(clk_delay={sv_delay} set_delay=1p reset_delay=1p ic=0 rise_delay={sv_rise} fall_delay=1p)
 .model dac1 dac_bridge(out_low=0 out_high={dvdd} t_rise=0.2n t_fall=0.2n)
 .ends

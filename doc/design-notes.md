@@ -63,6 +63,13 @@ limit. ngspice caps its internal step at the print step when no maximum step is 
 7,300 steps for 0.7 us. A 1 ns print step with a 5 ns maximum step took it to 776 steps, and KLU halved the time
 of each: the whole eight-input run now takes 5.3 to 6.5 minutes on one thread in CI.
 
+**Decide could be judged on one sign.** A stand-in run of the decide deck (`tests/cases/comparator_standin.spice`
+with Q's rising edge 15 ns late) left the + sign run undecided within its trial and still printed the - sign's
+t_dec_ns, so decision_time would have been judged on that one value. The deck now prints both times only when
+the SR latch changes state after both signs, and otherwise names the sign that did not; the pytest case
+test_decide_one_sign_late_gives_no_time holds it. decide at tt_27C_1v80 on the extracted comparator gives the
+same 16.27 and 16.51 ns as before the change.
+
 **CI took 45 minutes on the extracted comparator.** The CI run at commit 038e76b took 2693 s, 2469 s of it in
 signoff's spec check of `signoff/hodex.toml`: 120 offset samples at 85 to 96 s each (eight at once on 8 cores,
 reltol 3e-4, about 23 minutes), the convert runs at about 10 minutes and the wake runs at about 6 minutes each.

@@ -10,7 +10,7 @@ as schematics.
 |---|---|---|
 | DR-1 | offset bench, 40 samples at each corner; decide prints chain_gain at each corner | met on the extracted comparator: abs(mean) + 3 sigma 0.27, 0.33 and 0.31 mV at tt, ss and ff; chain gain 233, 156 and 302 |
 | DR-2 | decide at every corner, strobe T/2 after the DAC edge | met on the extracted comparator: 16.9 ns at worst (ss_n40C_1v62) |
-| DR-3 | decide: each sign in its own trial after a full-scale trial of the opposite sign; no change of the SR latch prints no value | met; the planted fault sr_pullup_long (R3-2) brackets its search at every corner (trip -0.023 to +0.023 mV) and fails decision_time with 25.8 ns at ss_n40C_1v62 (22.3 ns at tt, 20.7 ns at ff) |
+| DR-3 | decide: each sign in its own trial after a full-scale trial of the opposite sign; no change of the SR latch after either sign prints no value of either (pytest test_decide_one_sign_late_gives_no_time) | met; the planted fault sr_pullup_long (R3-2) brackets its search at every corner (trip -0.023 to +0.023 mV) and fails decision_time with 25.8 ns at ss_n40C_1v62 (22.3 ns at tt, 20.7 ns at ff) |
 | DR-4 | startup from VBN = 0, VBP = AVDD, against a separate .op, no value unless within 20 % | met on the bias schematic: 85.4 ns at worst (ff_85C_1v98); the planted fault startup_cut prints no value and fails bias_startup at every corner |
 | DR-5 | pd: PD raised in mid-trial, clock running, sum of the magnitudes of the pin currents over the last 1 us | met: 0.042 uA at ff_85C_1v98; the planted fault vcm_pd_reversed reads 31.7 uA and fails power_down_current |
 | DR-6 | wake counts DONE from PD release; the sequencer's bench starts from random states | wake met at every corner (1.040 us at worst); `make seq-test` (801 codes checked, 0 failures, 0 unknown outputs) and `make seq-gl-test` (1025 codes, 0 and 0) run in CI; the logic_bench row's own bench is not built |
@@ -22,8 +22,8 @@ as schematics.
 | R2-2 | CLK duty range 45 to 55 %, convert and decide at both ends | met on the extracted comparator: decision_time_duty 18.5 ns at worst (ss, 55 %), accuracy_duty 2 LSB (ss, 45 %) |
 | R3-1 | offset: a full-scale pre-trial before every search trial, a search after each sign, hysteresis_mv as the own row comparator_hysteresis | met: hysteresis within +/-0.047 mV (one search step) in all 120 samples; the 1 fF from Q to stage 1's gate, run once outside CI in a copy, reads hysteresis_mv = -9.09 (design notes); the memory of held-out conversions lives in the DAC's top-plate sampling, about 0.1 LSB after a full-scale step at ss (design notes) |
 | R3-2 | the fault sr_pullup_long in place of sr_held, with its search bracketing | met (see DR-3) |
-| R3-3 | pytest cases: negative worst error, wake at exactly 3 and 4 LSB, a bad last code, a single good code; hodex.post uses the tested worst-error function | met: 25 pytest cases pass in CI |
-| R3-4 | known-answer cases for the offset search, t_dec_ns, t_start_ns and i_pd_ua on stand-ins in `tests/cases/` | met: part of the 25 pytest cases |
+| R3-3 | pytest cases: negative worst error, wake at exactly 3 and 4 LSB, a bad last code, a single good code; hodex.post uses the tested worst-error function | met: the pytest cases pass in CI |
+| R3-4 | known-answer cases for the offset search, t_dec_ns, t_start_ns and i_pd_ua on stand-ins in `tests/cases/` | met: part of the pytest cases |
 | R3-5 | Q loaded by the sequencer's gate inputs and 10 fF, QB by nothing; 15 fF on each code line, PD and CLK | built into every comparator and converter bench of the CI run |
 | R3-6 | make check runs both Icarus benches; apt-get update; one doc/ folder; short headers | met: the CI run ran both Icarus benches and `.ci/run` updates the package index before it installs; `doc/` is the one documentation folder; the sequencer RTL opens with four sentences, its bench and the decide deck with one to three lines |
 | R3-7 | crossings in a configuration of their own (`crossings/hodex.toml`, `make crossings`) | run once outside CI on the extracted comparator; every figure met at all four crossings (`doc/crossings.md`) |

@@ -19,7 +19,8 @@ the series storage capacitors between the stages hold what is left of each offse
 ## Results
 
 Every figure below comes from the `signoff run` of `signoff/hodex.toml` that `make check` made in CI at commit
-038e76b (CI took 2693 s on 8 cores). In every bench the comparator is the Magic extraction of the drawn core
+038e76b (CI took 2693 s on 8 cores); the CI run at commit 814f40a, with the lock compared, gave the same figures
+in 3004 s. In every bench the comparator is the Magic extraction of the drawn core
 (`layout/hodex_comparator.tcl`, wiring capacitance only); the bias, VCM and DAC cells are xschem schematics with
 their estimated wire loads, and the sequencer is its gate netlist on the kit's transistor-level cells. The
 "From" column says so as "extracted comparator". Where a row runs at several corners, the worst figure is

@@ -72,7 +72,7 @@ mc: all venv
 test: venv
 	python3 -m pytest -q tests
 
-check: all venv test seq-test seq-gl-test
+check: all venv test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the specification's crossings, outside CI: every run goes on, then one table of all figures

@@ -42,8 +42,7 @@ given with its corner. The limits are the specification's; `signoff/pending` lis
 | accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | convert |
 | comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | offset |
 
-The model's rows (model_sndr, its stretch, model_agreement) and the logic and flow rows are not built yet and
-stand in `signoff/pending`; so `signoff run signoff/hodex.toml` ends SIGNOFF OPEN, not SIGNOFF PASS. The drawn
+The model's rows (model_sndr, its stretch, model_agreement) are not built yet and stand in `signoff/pending`; so `signoff run signoff/hodex.toml` ends SIGNOFF OPEN, not SIGNOFF PASS. The drawn
 core's own configuration, `signoff/hodex_comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean,
 LVS matched, the extraction, and its rows on the core alone (alone_decision_time, alone_chain_gain).
 
@@ -56,6 +55,13 @@ The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
 The drawn comparator core is 6424 um^2 with 593 fF of extracted wiring capacitance (Magic, C-only); its
 layout is `doc/hodex_comparator_layout.png`.
 
+The sequencer's rows come from `signoff sim signoff/hodex.toml logic` and `... flow`, run outside CI on the
+sources that added them. logic_bench: 0 failures (the bench in Verilator on the RTL, 301 random starts, each
+locked within 18 clock edges, and in Icarus on the gate netlist); logic_reset: 0 unknown outputs (Icarus, RTL
+and gates). The stock OpenROAD flow at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5 % derate, 40 MHz
+and a 45 % high time: flow_violations 0, flow_setup_slack 0.254 ns (slow corner; 1.601 ns at the fast one),
+flow_hold_slack 0.091 ns (slow corner; 0.102 ns at the fast one); the flow took 79 s on 2 threads.
+
 The codes of the same run at tt_27C_1v80, for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029, +0.250,
 +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 852 and 1016.
 
@@ -64,21 +70,22 @@ The codes of the same run at tt_27C_1v80, for VINP - VINN of -0.990, -0.700, -0.
 Two commands matter:
 
     make typ      # the eight-input conversion at typical, printing the codes, then the wake-up run
-    make check    # builds everything, runs the Python tests, the sequencer's Icarus benches and signoff run
-                  # on every configuration in signoff/
+    make check    # builds everything, runs the Python tests and signoff run on every configuration in signoff/
 
 `make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
 at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
 and `make seq` (the build steps), `make layout` (the comparator core drawn by Magic in batch into
 `build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
-at typical), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
-same bench on the gate netlist), `make crossings` (the startup, loops, decide, offset, pd, wake and convert benches
-at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`).
+at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`, as the logic bench runs
+them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the startup, loops,
+decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI; figures
+in `doc/crossings.md`).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`); ngspice, xschem, Magic, netgen, Yosys with
-read_slang and Icarus Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
+read_slang, Icarus Verilog, Verilator 5, OpenROAD and KLayout; the OpenROAD flow scripts (ORFS) under
+`$FLOW_HOME`; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
 `pyproject.toml` (NumPy, spicelib, pytest), which `make venv` installs into `build/venv`.
 
 ## Ports
@@ -115,9 +122,9 @@ present before AVDD feeds no AVDD well.
 |---|---|
 | `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
-| `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
+| `rtl/`, `logic/` | the sequencer, its synthesis script, the gate-netlist-to-SPICE generator, its self-checking bench (`tb_hodex_seq.sv`) and reset test (`tb_hodex_seq_reset.sv`) with `bench.sh`, and `flow.sh` with the flow's configuration and SDC in `logic/flow/` |
 | `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
-| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, the figures of the sequencer's benches (`logic.py`) and flow (`flow.py`) |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
 | `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl` |
 | `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |

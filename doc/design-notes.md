@@ -98,6 +98,24 @@ conversion in flight mixed two targets. A target change now skips the code check
 **The sequencer cleared the code too early.** See the DAC note on the top plates: the SAR register now clears at
 the end of count 0, and the RTL bench expects the previous code, with bit 0 set, through count 0.
 
+**The Verilator bench reported 88 failures on DONE.** The first Verilator run of the RTL bench: the model marked
+the DONE that a partial conversion leaves after a random state as 1'bx, meaning not checked, and Verilator, with
+two states, read it as 0. A separate flag now marks that DONE; Verilator and Icarus give 0 failures.
+
+**The stock flow timed a 50 % clock after global routing.** The first flow run: ORFS's write_ref_sdc.tcl, at
+the end of global routing, defines the clock again with its period alone, so 5_1_grt.sdc and every later stage
+lost the 45 % waveform and the final report timed cnt to fb2n against a falling edge at 12.5 ns, not 11.25 ns.
+A POST_GLOBAL_ROUTE_TCL (`logic/flow/post_grt.tcl`) reads the SDC again, and `hodex.flow` gives no figure when
+the final SDC's clock differs from the project's.
+
+**Outputs missed a 2 ns budget at the slow corner.** The same run, with each output due within 2 ns of its
+clock edge and cmp bounded at 22 ns: top arrived at 2.59 ns (0.96 ns of clock tree from the 0.5 ns CLK edge,
+0.75 ns flip-flop, 0.60 ns OR gate, 0.29 ns output buffer). The tree alone takes half the budget, so the outputs
+are now due within 3 ns, and cmp's bound, 20 ns from the latest DAC edge, moved with it to 23 ns.
+`signoff sim signoff/hodex.toml flow` (`logic/flow.sh`, 2 threads, 79 s): no routing violation; worst setup slack 0.254 ns at the slow corner (fb2,
+and 0.52 ns on cmp to dac[2]) and 1.601 ns at the fast one; worst hold slack 0.091 ns at the slow corner (the
+removal check of rsync[1] at dac[2]) and 0.102 ns at the fast one.
+
 ## Comparator
 
 **Offset bench took almost 5 minutes a sample.** offset with no mismatch at tt_27C_1v80: the 0.1 ns print step

@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 XSCHEM_CELLS := hodex_bias hodex_vcm hodex_cdac hodex_comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout pex typ corners mc check test venv clean crossings
+.PHONY: all netlists layout pex typ corners mc check test venv clean crossings plots
 all: netlists seq layout
 
 netlists: $(XSCHEM_NETLISTS)
@@ -88,6 +88,13 @@ crossings: all venv
 	  echo $${PIPESTATUS[0]} > build/crossings/$$bench-$$corner.rc; done; done
 	python3 crossings/collect.py build/crossings --corners "$(XCORNERS)" --benches "$(XBENCHES)" \
 	  -o build/crossings/table.md
+
+# the datasheet's plots from a signoff build folder; PLOTS picks some of spectrum codes offset wake
+RUN ?= build/signoff/hodex
+RUN_NAME ?= signoff run at $(shell git rev-parse --short HEAD)
+PLOTS ?=
+plots: venv
+	python3 doc/plots.py $(RUN) $(PLOTS) --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

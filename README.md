@@ -18,6 +18,9 @@ the series storage capacitors between the stages hold what is left of each offse
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, gives every row with its limit, figure, corner, source and run, the power by
+block, the power-up sequence and the main curves.
+
 Every figure below comes from the `signoff run` of `signoff/hodex.toml` that `make check` made in CI at commit
 038e76b (CI took 2693 s on 8 cores); the CI run at commit 814f40a, with the lock compared, gave the same figures
 in 3004 s. In every bench the comparator is the Magic extraction of the drawn core
@@ -73,7 +76,9 @@ and `make seq` (the build steps), `make layout` (the comparator core drawn by Ma
 `build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
 at typical), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
 same bench on the gate netlist), `make crossings` (the startup, loops, decide, offset, pd, wake and convert benches
-at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`).
+at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`), `make plots RUN=DIR
+RUN_NAME=NAME` (the datasheet's plots from a signoff build folder, `PLOTS` picking some of spectrum, codes, offset
+and wake).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -117,12 +122,12 @@ present before AVDD feeds no AVDD well.
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
 | `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
 | `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
-| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, figures read back from a signoff build folder |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
 | `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl` |
 | `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |
 | `crossings/` | `hodex.toml`, the crossing corners over `signoff/hodex.toml`, and `collect.py`, the table of their figures |
-| `doc/` | the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`), the figures at the crossings (`crossings.md`), the layout plot and its script (`layout_plot.py`) |
+| `doc/` | the datasheet (`datasheet.md`) with its plots and their script (`plots.py`), the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`), the figures at the crossings (`crossings.md`), the layout plot and its script (`layout_plot.py`) |
 
 The locked limits file is kept equal to the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`;
 `signoff run` compares it.

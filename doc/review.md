@@ -17,7 +17,7 @@ as schematics.
 | DR-7 | measured time of each bench and of the whole CI | wall time of each run in CI, eight runs at once on 8 cores, at ss_n40C_1v62: convert 607 s, wake 350 s, decide 113 s a run (base and two duty runs), offset 92 s a sample (85 to 96 s mean over the three corners), loops 15 s, startup 1 s; pd 202 s at ff_85C_1v98; the analog configuration's alone bench 4 s for three corners, Magic's extraction 2 s; the whole CI 2693 s |
 | DR-8 | loops prints the self-bias level and tail current at each corner | tail 97, 59 and 158 uA, self-bias 1.29, 1.29 and 1.24 V at tt, ss and ff; phase margin 90.0 deg at worst (ff) |
 | DR-9 | convert and offset at ss_n40C_1v62 (cap high) and ff_85C_1v98 (cap low) | both run at both corners and are met |
-| DR-10 | datasheet power-up section | README's power-up paragraph; the VREFP switches and their gate drivers sit on VREFP, and every converter and comparator bench applies the references before AVDD |
+| DR-10 | datasheet power-up section | met: the power-up section of `doc/datasheet.md` states the order (AVDD and DVDD with PD high, then the references and the input, then PD release); the VREFP switches and their gate drivers sit on VREFP, and every converter and comparator bench applies the references before AVDD |
 | R2-1 | offset and decide on the extracted comparator in the analog configuration | met: hodex_comparator has its layout key in `signoff/hodex.toml`, so every row runs on its extraction (figures under DR-1 and DR-2); `signoff/hodex_comparator.toml` ends SIGNOFF PASS (DRC, LVS, extraction, alone rows) |
 | R2-2 | CLK duty range 45 to 55 %, convert and decide at both ends | met on the extracted comparator: decision_time_duty 18.5 ns at worst (ss, 55 %), accuracy_duty 2 LSB (ss, 45 %) |
 | R3-1 | offset: a full-scale pre-trial before every search trial, a search after each sign, hysteresis_mv as the own row comparator_hysteresis | met: hysteresis within +/-0.047 mV (one search step) in all 120 samples; the 1 fF from Q to stage 1's gate, run once outside CI in a copy, reads hysteresis_mv = -9.09 (design notes); the memory of held-out conversions lives in the DAC's top-plate sampling, about 0.1 LSB after a full-scale step at ss (design notes) |

@@ -1,0 +1,217 @@
+# Hodex datasheet
+
+Hodex is a 10-bit successive-approximation ADC hard macro on SKY130 1.8 V devices. It converts a differential
+input of 2 Vpp full scale at 2 MS/s from a 32 MHz clock, and 2.5 MS/s from a 40 MHz clock. It is meant for a
+processor's power and thermal telemetry, where sensed rail and diode voltages are converted in bursts and the
+macro sleeps in power-down between them. There is no trim, and every figure in this datasheet is untrimmed.
+
+The input is sampled on the bottom plates of two binary-weighted capacitor DACs, one for each side. The
+comparator that follows them is three identical resistor-loaded preamplifier stages and a regenerative latch
+with an SR latch behind it. While the converter samples, each stage is closed in its own unity-gain loop, and
+series storage capacitors between the stages hold what is left of each offset. The loops are opened one after
+the other (stage 1, stage 2, stage 3, then the top plates), so each stage's offset and switch injection is
+stored by the next one. What remains at the input is a fraction of a millivolt. A constant-gm bias sets the
+tail currents, so each stage's gain follows a ratio of resistors over the corners.
+
+## Block diagram
+
+```
+ VINP ─TG─┐ bottom plates        top plate P
+ VREFP ───┼─ hodex_cdac (P) ── C ──┬─ C1 ─[A1]─ C2 ─[A2]─ C3 ─[A3]─ latch ─ SR ─ Q ─┐   DOUT[9:0]
+ VREFN ───┘  512..1 units + dummy  │   hodex_comparator                             │   DONE
+ VINN ──────  hodex_cdac (N) ── C ──┴─ (mirror of the P path)                         │    ▲
+              top plates ─ switch ─ VCM ─ hodex_vcm (divider between the references)   hodex_seq
+ PD ─ hodex_bias (constant-gm, start-up, power-down) ── VBN ─► preamplifier tails    CLK, PD ─►  (DVDD)
+ hodex_seq ─► trk, top, fb1..fb3, lat, dac[9:0], dacn[9:0]   (buffered on AVDD inside each analog cell)
+```
+
+The sequencer `hodex_seq` is synthesised into sky130_fd_sc_hd cells and runs on DVDD. The analog cells buffer
+its outputs on AVDD. The comparator core is drawn in Magic, and the DAC, VCM and bias cells are xschem
+schematics.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VINP, VINN | input | 0.3 to 1.3 V, common mode 0.8 V | differential input, 2 Vpp full scale |
+| VREFP, VREFN | input | 1.3 V and 0.3 V | references from the board |
+| AVDD, AVSS | supply | 1.62 to 1.98 V | bias, preamplifiers, latch, DAC switches and their drivers |
+| DVDD, DVSS | supply | equal to AVDD | the sequencer |
+| CLK | input | DVDD logic | 32 MHz for 2 MS/s, 40 MHz for 2.5 MS/s, duty cycle 45 to 55 % |
+| PD | input | DVDD logic | power-down when high |
+| DOUT[9:0] | output | DVDD logic | conversion result, offset binary |
+| DONE | output | DVDD logic | high for one clock when DOUT takes a new code |
+
+The LSB is 2 V/1024 = 1.953 mV. The code is floor((VINP - VINN + 1 V)/LSB), clipped to 0 to 1023, so
+VINP - VINN = 0 gives 512 and +0.250 V gives 640.
+
+## Timing
+
+A conversion takes 16 clocks, which is 500 ns at 32 MHz. Every state of the sequencer follows from a 4-bit
+count that wraps at 16. The DAC is set at the rising clock edge and the latch is strobed at the falling edge,
+so the clock's high time is the comparator's amplify time. That is why the duty cycle must stay between 45 and
+55 %.
+
+| Count | At the rising edge | At the falling edge | What happens |
+|---|---|---|---|
+| 0 to 3 | TRK, TOP, FB1, FB2 and FB3 rise at count 0 | | The bottom plates track the input, the top plates sit at VCM, and each stage stores its offset in unity gain. |
+| 4 | FB1 falls | FB2 falls | Stage 1 leaves its loop, then stage 2. |
+| 5 | FB3 falls | TOP falls | Stage 3 leaves its loop. The input is sampled when the top-plate switches open. |
+| 6 to 15 | TRK falls at count 6, and the DAC takes the code of the trial | LAT strobes the latch | Ten trials, MSB first. Each decision is registered at the next rising edge. |
+| 0 of the next conversion | DOUT and DONE | | The LSB decision goes to DOUT and DONE is high for one clock. |
+
+DOUT changes at the rising edge that raises DONE and then holds for the whole next conversion, so it can be
+taken at DONE's falling edge or at any time before the next DONE. The input must be settled at TOP's fall,
+5.5 clocks into the conversion (172 ns at 32 MHz).
+
+PD resets the sequencer at once. While PD is high, the bias and the VCM divider are off, DOUT reads 0 and DONE
+stays low. When PD falls, the sequencer is released two rising clock edges later and starts a conversion at
+count 0. The first conversion after release samples while the bias and VCM are still settling, and the
+sequencer gives no DONE for it. The first DONE comes about 1.04 us after PD falls and carries a good code.
+
+## Normal operation
+
+Power the macro up as described under Power-up below, apply CLK and release PD. From then on the converter
+converts continuously, one code every 16 clocks, and DONE marks each code. For a burst we release PD, take the
+codes on DONE and raise PD again. No code needs to be thrown away, because the first conversion after release
+gives no DONE. The table below shows the codes of the eight DC inputs at typical, from the CI run at
+814f40a (extracted comparator).
+
+| VINP - VINN (V) | -0.990 | -0.700 | -0.333 | -0.0049 | +0.0029 | +0.250 | +0.666 | +0.985 |
+|---|---|---|---|---|---|---|---|---|
+| Ideal code | 5 | 153 | 341 | 509 | 513 | 640 | 852 | 1016 |
+| Code at tt_27C_1v80 | 4 | 153 | 341 | 509 | 513 | 640 | 852 | 1016 |
+
+## Results
+
+Every figure in the table below comes from the CI run at commit 814f40a, which ran `signoff run` on
+`signoff/hodex.toml` and on `signoff/hodex_comparator.toml`. "Extracted comparator" means that the comparator
+is the Magic extraction (capacitance only) of the drawn core, while the DAC, VCM and bias cells are xschem
+schematics with estimated wire loads and the sequencer is its gate netlist on the kit's transistor-level cells.
+The converter benches hold the whole macro. The offset, decide and loops benches hold the comparator behind
+both DACs, the VCM cell and the bias cell. Where a row runs at several corners, the worst figure is given with
+its corner. The limits are the specification's, and rows marked as the project's own are added in
+`signoff/hodex.toml` and `signoff/hodex_comparator.toml`.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | CI at 814f40a |
+| accuracy | within 3 LSB | 1 LSB | every corner (1 LSB at each) | extracted comparator | CI at 814f40a |
+| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | CI at 814f40a |
+| active_power | at most 1 mW | 0.606 mW | tt_27C_1v80 | extracted comparator | CI at 814f40a |
+| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 (1.039 us at tt and ff) | extracted comparator | CI at 814f40a |
+| power_down_current | at most 5 uA | 0.042 uA | ff_85C_1v98 | extracted comparator | CI at 814f40a |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.325 mV | ss_n40C_1v62 | extracted comparator | CI at 814f40a |
+| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | CI at 814f40a |
+| storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | CI at 814f40a |
+| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell with three tail loads) | CI at 814f40a |
+| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | CI at 814f40a |
+| accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | CI at 814f40a |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | CI at 814f40a |
+| alone_decision_time (own row) | at most 20 ns | 17.0 ns | ss_n40C_1v62 | extracted core alone | CI at 814f40a |
+| alone_chain_gain (own row) | at least 67 | 151 | ss_n40C_1v62 | extracted core alone | CI at 814f40a |
+
+The comparator offset is abs(mean) + 3 sigma of 40 fixed-seed mismatch samples, with the sample standard
+deviation. The mean and sigma are -0.020 and 0.083 mV at tt_27C_1v80, -0.041 and 0.095 mV at ss_n40C_1v62 and
+-0.015 and 0.097 mV at ff_85C_1v98, which give 0.269, 0.325 and 0.305 mV. The hysteresis of every one of the
+120 samples is zero or one step of the offset search (0.047 mV). The decision time runs from the DAC edge
+to the SR latch's change of state for 250 uV beyond the measured trip point, after a full-scale trial of the
+other sign. It is 16.5 ns at tt_27C_1v80 and 16.3 ns at ff_85C_1v98. The chain gain (A alpha)^3 from the top
+plates to the latch is 233, 156 and 302 at tt, ss and ff in the decide bench. In the same CI run the drawn core
+is DRC clean, and LVS matches 90 devices and 11 ports. The core is 6424 um^2 with 593 fF of extracted wiring
+capacitance.
+
+Power-down current and active power are bound at one corner each. The converter's power at the other corners
+is 0.346 mW at ss_n40C_1v62 and 1.047 mW at ff_85C_1v98 (same run, convert bench). The figures at the
+crossings of the specification's ranges, run outside CI, are in `doc/crossings.md`.
+
+### Rows still to be filled
+
+The rows below have no figure yet. The Python model with its model and agree benches, the sequencer's
+self-checking bench with its Icarus reset test, and the OpenROAD flow script are being built, and each row
+stands in `signoff/pending` until its bench runs in CI. The model's spectrum plot (`doc/hodex_spectrum.png`) is
+drawn by `make plots` once a run holds the model bench.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| model_sndr | at least 56 dB, -1 dBFS near 1 MHz | to be filled | worst corner | model | to be filled |
+| model_sndr_stretch (stretch) | at least 59 dB | to be filled | worst corner | model | to be filled |
+| model_agreement | within 1 LSB, eight DC inputs | to be filled | each corner | model against the converter on transistors | to be filled |
+| logic_bench | 0 failures | to be filled | tt_27C_1v80 | RTL | to be filled |
+| logic_reset | 0 unknown outputs | to be filled | tt_27C_1v80 | RTL | to be filled |
+| flow_violations | 0 | to be filled | slow and fast corners | routed sequencer | to be filled |
+| flow_setup_slack | at least 0 ns, 5 % derate | to be filled | slow and fast corners | routed sequencer | to be filled |
+| flow_hold_slack | at least 0 ns, 5 % derate | to be filled | slow and fast corners | routed sequencer | to be filled |
+
+## Power by block
+
+The active power row counts AVDD and both references while the converter runs at 2 MS/s. The table splits it by
+block. The comparator's figure is its AVDD pin current in the loops bench times AVDD. There the comparator sits in
+its sampling state, the latch draws nothing, and the bench prints the pin current over three as the tail current.
+The bias figure is the bias cell's own supply current at its operating point in the startup bench, times AVDD. The
+VCM divider's figure comes from a short transient of the hodex_vcm schematic alone between the board's references,
+with PD released at 0.5 us and the currents averaged from 2 to 3 us. It was run once outside CI, with the netlists
+and corner models of the CI run at 814f40a, and gave 7.44, 6.83 and 8.32 uA from VREFP at tt, ss and ff, with VCM
+at 0.799 V. The last line before the total is found by difference from the convert bench's p_active_mw, and holds
+the DAC's switching charge from the references and AVDD, the latch and the switch drivers.
+
+| Block | Found from | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|
+| comparator, three preamplifier tails | loops, extracted comparator, CI at 814f40a | 526 uW | 285 uW | 939 uW |
+| bias | startup, schematic, CI at 814f40a | 37 uW | 21 uW | 66 uW |
+| VCM divider | transient of the schematic, outside CI | 8 uW | 7 uW | 8 uW |
+| DAC from the references, latch and switch drivers | by difference | 35 uW | 33 uW | 34 uW |
+| total from AVDD and the references | convert, extracted comparator, CI at 814f40a | 606 uW | 346 uW | 1047 uW |
+
+The tail current is 97, 59 and 158 uA a stage at tt, ss and ff. It follows the constant-gm bias, which is why
+the fast corner takes more than 1 mW while the row, bound at typical, is met. No run measures the sequencer's
+power from DVDD.
+
+## Power-up
+
+Bring up AVDD and DVDD first, with PD held high. Then apply the references and the input, and release PD last.
+An input held at up to 1.3 V while AVDD is below about 0.7 V forward-biases the p+ diffusions of the input
+transmission gates into their AVDD wells, and the source would then feed AVDD, a latch-up risk. The VREFP
+switches and their gate drivers sit in wells on VREFP, so the references alone feed nothing into AVDD. The
+benches apply the references from t = 0, before AVDD, which is the harder order, and the input after AVDD.
+
+After PD falls, the bias is up within 85 ns at every corner (bias_startup), and the VCM divider is boosted for
+about 0.3 us to charge the top-plate load. The first conversion after release gives no DONE, and the first DONE,
+about 1.04 us after release, carries a code within 3 LSB at every corner (wake_up).
+
+![Wake-up from power-down](hodex_wake.png)
+
+The wake-up plot shows the wake run at its worst corner, ss_n40C_1v62, from the CI run at 814f40a (extracted
+comparator). DVDD comes up with PD high, PD falls at 0.5 us, and every code from the first DONE on is one LSB
+from ideal for VINP - VINN = -0.333 V.
+
+## 2.5 MS/s mode
+
+With a 40 MHz clock the same 16-clock sequence gives 2.5 MS/s. The convert bench at tt_27C_1v80 and 40 MHz
+gives all eight codes within 1 LSB (the stretch row accuracy_40mhz) and 0.614 mW, in the CI run at 814f40a
+with the extracted comparator. This mode is specified at typical only, and no other corner has been run at
+40 MHz.
+
+## Main curves
+
+Every plot is drawn by `doc/plots.py` from a signoff build folder. The committed plots come from the CI run at
+814f40a, made by `make plots RUN=<its build folder> RUN_NAME="CI at 814f40a" PLOTS="codes offset wake"`.
+
+![Codes of the eight DC inputs](hodex_codes.png)
+
+The codes of the eight DC inputs against the ideal transfer, with each error in LSB below, for every convert
+run of the CI run at 814f40a (extracted comparator). The three corners run at 32 MHz and 50 % duty, and the
+duty and 40 MHz runs are marked. The dashed lines are the 3 LSB limit.
+
+![Comparator offset](hodex_offset.png)
+
+The residual input offset of the 40 mismatch samples at ss_n40C_1v62, the corner with the largest
+abs(mean) + 3 sigma, from the offset bench of the CI run at 814f40a (extracted comparator). The shaded band is
+mean +/- 3 sigma. The limit of 2.0 mV lies far outside the axis.
+
+![Layout of the comparator core](hodex_comparator_layout.png)
+
+The drawn comparator core (`layout/hodex_comparator.tcl`), plotted by `doc/layout_plot.py` from the GDS of
+`make layout`. The layout scripts have changed only in a comment since the plot was made, so it is the layout
+that the CI run at 814f40a extracted. The three identical preamplifier stages are stacked under the latch, each
+with its load resistors at the top, its input pair in the middle column and its two storage capacitors below.

@@ -49,7 +49,8 @@ cl0 dout0 0 10f
 cld done 0 10f
 
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
-.option klu
+* reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
+.option klu reltol=3e-4
 .tran 1n {trel + 10.2*tconv} 0 5n
 
 .control

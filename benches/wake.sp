@@ -33,7 +33,8 @@ cld done 0 10f
 
 * five conversions after release: the limit is 2 us, and the last two codes must be good
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
-.option klu
+* reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
+.option klu reltol=3e-4
 .tran 1n {trel + 5.3*tconv} 0 5n
 
 .control

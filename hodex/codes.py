@@ -62,6 +62,22 @@ def codes_on_done(traces, vdd):
     return result
 
 
+def check_conversion_period(done_times, clocks=16):
+    """Raise CodeError unless every conversion between two DONE pulses takes the same number of clocks.
+
+    A conversion a clock short or long differs from the median interval by 1/16 of it; half a clock is the bound.
+    """
+    intervals = np.diff(np.asarray(done_times, dtype=float))
+    if len(intervals) < 2:
+        return
+    typical = float(np.median(intervals))
+    for index, interval in enumerate(intervals):
+        if abs(interval - typical) > typical / (2 * clocks):
+            raise CodeError(f"conversion {index + 2} took {interval * 1e9:.1f} ns between DONE pulses, "
+                            f"the others {typical * 1e9:.1f} ns ({clocks * interval / typical:.2f} clocks "
+                            f"instead of {clocks})")
+
+
 def ideal_code(vdiff, vrefp=1.3, vrefn=0.3):
     """Offset binary: floor((VINP - VINN + Vref) / LSB), clipped."""
     span = vrefp - vrefn

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hodex.codes import (BITS, CodeError, check_polarity, codes_on_done, crossings, ideal_code,
-                         value_at, worst_error)
+from hodex.codes import (BITS, CodeError, check_conversion_period, check_polarity, codes_on_done, crossings,
+                         ideal_code, value_at, worst_error)
 from hodex.raw import RawFileError, read_traces
 
 TRACES = ["done", "top", "vinp", "vinn", "dvdd", "pd"] + [f"dout{bit}" for bit in range(BITS)]
@@ -25,13 +25,15 @@ def sampled_codes(traces):
     """(DONE time, sampled VINP - VINN, code) for each code.
 
     The sample is taken when TOP falls; the last fall before a DONE belongs to the
-    conversion that DONE ends.
+    conversion that DONE ends. Every conversion must take the same number of clocks.
     """
     vdd = supply_level(traces)
     time = traces["time"]
     samples = crossings(time, traces["top"], vdd / 2, rising=False)
+    codes = codes_on_done(traces, vdd)
+    check_conversion_period([done_time for done_time, _ in codes])
     result = []
-    for done_time, code in codes_on_done(traces, vdd):
+    for done_time, code in codes:
         earlier = samples[samples < done_time]
         if len(earlier) == 0:
             raise CodeError(f"DONE at {done_time * 1e9:.1f} ns follows no sample")

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hodex.codes import CodeError, PolarityError, codes_on_done, ideal_code, worst_error
+from hodex.codes import (CodeError, PolarityError, check_conversion_period, codes_on_done, ideal_code,
+                         worst_error)
 from hodex.post import convert_figures, main, wake_time, TRACES
 from hodex.raw import RawFileError, read_traces
 
@@ -161,3 +162,23 @@ def test_wake_single_good_code_fails(tmp_path, capsys):
         wake_time(read_traces(raw, TRACES))
     assert main(["post", "wake", str(raw)]) == 1
     assert "t_wake_us" not in capsys.readouterr().out
+
+
+def test_conversion_a_clock_short_fails():
+    period = 500e-9
+    done = [700e-9 + period * k for k in range(9)]
+    check_conversion_period(done)
+    for short in (1, 4, 8):
+        shifted = [t - (period / 16 if k >= short else 0) for k, t in enumerate(done)]
+        with pytest.raises(CodeError, match="15.00 clocks"):
+            check_conversion_period(shifted)
+    longer = [t + (period / 16 if k >= 3 else 0) for k, t in enumerate(done)]
+    with pytest.raises(CodeError, match="17.00 clocks"):
+        check_conversion_period(longer)
+    # a quarter clock of jitter is no missed clock
+    check_conversion_period([t + (period / 64 if k % 2 else 0) for k, t in enumerate(done)])
+
+
+def test_known_codes_come_every_conversion(known_raw):
+    traces = read_traces(known_raw, TRACES)
+    check_conversion_period([rise for rise, _ in codes_on_done(traces, 1.8)])

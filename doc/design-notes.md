@@ -108,13 +108,23 @@ lost the 45 % waveform and the final report timed cnt to fb2n against a falling 
 A POST_GLOBAL_ROUTE_TCL (`logic/flow/post_grt.tcl`) reads the SDC again, and `hodex.flow` gives no figure when
 the final SDC's clock differs from the project's.
 
-**Outputs missed a 2 ns budget at the slow corner.** The same run, with each output due within 2 ns of its
-clock edge and cmp bounded at 22 ns: top arrived at 2.59 ns (0.96 ns of clock tree from the 0.5 ns CLK edge,
-0.75 ns flip-flop, 0.60 ns OR gate, 0.29 ns output buffer). The tree alone takes half the budget, so the outputs
-are now due within 3 ns, and cmp's bound, 20 ns from the latest DAC edge, moved with it to 23 ns.
-`signoff sim signoff/hodex.toml flow` (`logic/flow.sh`, 2 threads, 79 s): no routing violation; worst setup slack 0.254 ns at the slow corner (fb2,
-and 0.52 ns on cmp to dac[2]) and 1.601 ns at the fast one; worst hold slack 0.091 ns at the slow corner (the
-removal check of rsync[1] at dac[2]) and 0.102 ns at the fast one.
+**Outputs missed a 2 ns budget at the slow corner.** The same run, with each output due within 2 ns of its clock
+edge and cmp bounded at 22 ns: top arrived at 2.59 ns (0.96 ns of clock tree from the 0.5 ns CLK edge, 0.75 ns
+flip-flop, 0.60 ns OR gate, 0.29 ns output buffer). The tree alone takes half the budget, so the outputs are now
+due within 3 ns, and cmp's bound, 20 ns from the latest DAC edge, moved with it to 23 ns. `signoff sim
+signoff/hodex.toml flow` (`logic/flow.sh`, 2 threads, 79 s): no routing violation; worst setup slack 0.254 ns at
+the slow corner (fb2, and 0.52 ns on cmp to dac[2]) and 1.601 ns at the fast one; worst hold slack 0.091 ns at the
+slow corner (the removal check of rsync[1] at dac[2]) and 0.102 ns at the fast one.
+
+**A conversion took 15 clocks at the fast corner.** The wake and convert runs of the CI run at 814f40a at
+ff_85C_1v98: one conversion was a clock short (wake: DONE at 2008.3 ns, not 2039.5 ns; convert: the ninth
+conversion, after the eight judged codes), so no row caught it. A scratch wake run at that corner that saved the
+sequencer's count showed it step from 1 to 3: cnt0's flip-flop, whose D is its own Q through one inverter,
+kept its state through a clean 0.5 ns clock edge. Every flip-flop shares the one clock node, so no skew sets a
+race. The same run at reltol 1e-4 and at 3e-4 counts every clock (4.6 min at 1e-3, 7.3 min at 3e-4 on one
+thread), so the miss came from the solver's tolerance on the flip-flop's internal nodes. Convert and wake now
+run at reltol 3e-4, and `hodex.post` fails a run in which any conversion between two DONE pulses takes another
+number of clocks than the rest (it fails both raw files of that CI run at ff_85C_1v98 and passes the others).
 
 ## Comparator
 

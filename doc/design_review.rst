@@ -177,8 +177,10 @@ with its failing case.
      - The sequencer's Icarus benches did not gate CI, .ci/run did not update the package index, two
        documentation folders, long file headers.
      - low
-     - make check runs both Icarus benches, apt-get update first, one doc/ folder, short headers.
-     - CI
+     - The sequencer's benches gate CI as the logic bench of signoff/hodex.toml (the self-checking
+       bench in Verilator on the RTL and in Icarus on the gates, the reset test on both), apt-get
+       update first, one doc/ folder, short headers.
+     - CI (logic_bench, logic_reset)
    * - R3-7
      - The crossings were listed as not runnable, but a configuration of its own with its own corners
        can move the resistor and capacitor corners apart from the process.

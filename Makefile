@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 XSCHEM_CELLS := hodex_bias hodex_vcm hodex_cdac hodex_comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout pex typ corners mc check test venv clean crossings
+.PHONY: all netlists layout pex typ corners mc model sndr check test venv clean crossings
 all: netlists seq layout
 
 netlists: $(XSCHEM_NETLISTS)
@@ -68,6 +68,15 @@ corners: all venv
 mc: all venv
 	for corner in $(CORNERS); do \
 	  $(SIM) offset --corner $$corner --samples 40 --out build/mc/$$corner || exit 1; done
+
+# the model of errors and noise at each corner, fitted there by its own block simulations
+model: all venv
+	rm -rf build/model
+	for corner in $(CORNERS); do $(SIM) model --corner $$corner --out build/model/$$corner || exit 1; done
+
+# the spectrum of the worst draw at the worst corner, printed and written to build/sndr
+sndr: model
+	python3 -m hodex.sndr build/model --corners "$(CORNERS)" -o build/sndr
 
 test: venv
 	python3 -m pytest -q tests

@@ -42,8 +42,30 @@ given with its corner. The limits are the specification's; `signoff/pending` lis
 | accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | convert |
 | comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | offset |
 
-The model's rows (model_sndr, its stretch, model_agreement) and the logic and flow rows are not built yet and
-stand in `signoff/pending`; so `signoff run signoff/hodex.toml` ends SIGNOFF OPEN, not SIGNOFF PASS. The drawn
+The model's rows are not yet in a CI run. Their figures come from `make model` (the model bench at each
+corner through `signoff sim`) and from `signoff sim signoff/hodex.toml agree --corner C` at the three corners,
+on the tree that added the model; both benches simulate the extracted comparator and the schematic DAC, bias
+and VCM cells at the corner, and the model is fitted to those runs.
+
+| Row | Limit | Figure | Corner | From | Bench |
+|---|---|---|---|---|---|
+| model_sndr | at least 56 dB, each of 20 DAC mismatch draws | 60.52 dB | ff_85C_1v98 | model | model |
+| model_sndr_stretch (stretch) | at least 59 dB | 60.52 dB | ff_85C_1v98 | model | model |
+| model_agreement | within 1 LSB | 0 LSB | every corner | model against extracted comparator | agree |
+
+The model of errors and noise (`hodex/model.py`) is charge redistribution on both DACs with the bit weights,
+top-plate capacitance and parasitic share read from a DAC simulation, DAC mismatch drawn from the kit's MIM
+statistics (its coefficient read from the kit's model at run time), kT/C of both top plates, the comparator's
+residual offset at the corner, and two noise estimates from `.noise`: the comparator's on every decision and
+stage 3's storage capacitors' once a sample. The fitted figures, referred to the input, at tt, ss and ff:
+comparator noise 169, 156 and 183 uV rms (estimate), storage noise 7.7, 7.9 and 8.3 uV (estimate), kT/C of
+both DACs 40, 31 and 49 uV, offset -11, -19 and -4 uV, top-plate capacitance 5.81, 7.19 and 4.65 pF with an
+array share of 0.954, 0.963 and 0.942, chain gain 242, 168 and 305. Each model run takes about 30 s; each
+agree run about 13 minutes, nearly all of it the converter. The spectrum of the worst draw at the worst corner
+is what `make sndr` prints and writes to `build/sndr`.
+
+The logic and flow rows are not built yet and stand in `signoff/pending`; so `signoff run signoff/hodex.toml`
+ends SIGNOFF OPEN, not SIGNOFF PASS. The drawn
 core's own configuration, `signoff/hodex_comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean,
 LVS matched, the extraction, and its rows on the core alone (alone_decision_time, alone_chain_gain).
 
@@ -73,13 +95,16 @@ and `make seq` (the build steps), `make layout` (the comparator core drawn by Ma
 `build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
 at typical), `make seq-test` (the sequencer's RTL bench in Icarus), `make seq-gl-test` (the
 same bench on the gate netlist), `make crossings` (the startup, loops, decide, offset, pd, wake and convert benches
-at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`).
+at the specification's four crossing corners, outside CI; figures in `doc/crossings.md`), `make model` (the
+model bench at each corner, its figures printed) and `make sndr` (then the spectrum of the worst corner, printed
+and written to `build/sndr` as CSV and PNG).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`); ngspice, xschem, Magic, netgen, Yosys with
 read_slang and Icarus Verilog; the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A); and Python 3.11 with the packages of
-`pyproject.toml` (NumPy, spicelib, pytest), which `make venv` installs into `build/venv`.
+`pyproject.toml` (NumPy, spicelib, pytest, matplotlib for the plots), which `make venv` installs into
+`build/venv`.
 
 ## Ports
 
@@ -116,8 +141,8 @@ present before AVDD feeds no AVDD well.
 | `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
 | `rtl/`, `logic/` | the sequencer, its synthesis script, its RTL bench and the gate-netlist-to-SPICE generator |
-| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches |
-| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time |
+| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches; `model_dac.sp` and `model_noise.sp`, the block simulations that the model and agree benches run |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time; the model (`model.py`), its fit to the block simulations (`fit.py`, `blocks.py`), SNDR (`sndr.py`) and the model and agree command benches |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
 | `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl` |
 | `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |

@@ -77,6 +77,38 @@ The CI run at commit 814f40a took 3004 s, 2778 s of it in the spec check. Agains
 left as it is, within the 120-minute bound of CI; the offset search (+/-3 mV in 7 steps for each pre-trial sign,
 after two warm-up cycles) is where time would be won.
 
+## Model
+
+**Large steps read the top plate's parasitics as bit weight.** The first model bench at tt_27C_1v80 stepped
+each bit alone from code 512 and read the MSB as 513.7 and D8 as 256.9 units of the LSB. The rest of the top
+plate (the comparator's input through its storage capacitor, the top-plate switch's junctions) is nonlinear,
+and a 0.5 V step averages it over a range that no decision uses: at every decision that matters both top
+plates are back near VCM, so that charge drops out of the conversion. The DAC run now moves each bit against
+all the bits below it and the dummy unit (code A to A - 1 with the dummy on VREFP), a step of a few LSB, and
+builds the weights up from the dummy. The largest step error at a carry now reads 0.011 to 0.016 LSB over the
+three corners (dac_dnl_lsb); the pytest case test_weights_of_a_nonlinear_top_plate holds the method.
+
+**The first DAC run took 4 minutes.** At reltol 1e-5 with a 0.2 ns step the DAC run took 247 s at
+tt_27C_1v80, and `echo` printed its window levels to 6 digits. It now writes a raw file that the bench
+averages over 4 ns a window, at reltol 1e-4 and a 0.5 ns step: 23 s, with the weights binary to 0.03 % on
+both sides.
+
+**The planted DAC fault stopped the model bench.** With D6 at 46 units (`tests/faults/dac_bit_mistyped.patch`)
+code 512 left 18 LSB on the top plates, the comparator sat saturated where the bench read its rest, and the
+noise run found no gain, so the bench exited with no figure, which is no catch. The comparator's rest is now
+read between the top plates' release and the first trial, where both DACs' bottom plates are still on the
+inputs and the top plates hold exactly the sample whatever the weights are. With the fault, model_sndr reads
+31.6 dB at every corner.
+
+**The model disagreed with the converter by 2 LSB at the slow corner.** agree at ss_n40C_1v62 gave transistor
+codes 6, 154, 342, 510, 514, 640, 851, 1015 against the model's 4, 153, 341, 509, 513, 640, 853, 1016. A
+copy of the convert deck that saved the top plates and the latch input showed the top plates within 0.2 mV of
+the model at every strobe, and the latch deciding against its own input of 130 to 360 mV in 7 of the 80
+trials, 5 of them at bit 1. The same deck at reltol 3e-4 (the comparator benches' value) took every decision
+with its input and gave exactly the model's codes. The agree bench runs the convert deck at 3e-4, which takes
+13 to 14 minutes a corner against 9 to 11 at 1e-3; agree_lsb is then 0 at all three corners. The convert
+bench itself still runs at 1e-3, so its codes at the slow corner carry these errors.
+
 ## Sequencer
 
 **Synthesis check failed on undriven nets.** Yosys `check -assert` reported 37 nets used with no driver, because

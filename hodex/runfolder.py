@@ -73,8 +73,8 @@ def worst_offset_corner(by_corner):
 
 
 def lowest_sndr_corner(run):
-    """The model run with the lowest sndr_db, and that figure."""
-    lowest = {name: min(figures(path / "run.log", "sndr_db")) for name, path in runs(run, "model").items()}
+    """The model run with the lowest sndr_db, and that figure; a command bench's output is its command.log."""
+    lowest = {name: min(figures(path / "command.log", "sndr_db")) for name, path in runs(run, "model").items()}
     corner = min(lowest, key=lowest.get)
     return corner, lowest[corner]
 

@@ -27,7 +27,7 @@ def offset_run(root, corners):
 
 def model_run(root, corners):
     for corner, values in corners.items():
-        write(root / "spec" / "model" / corner / "run.log", "".join(f"sndr_db = {v}\n" for v in values))
+        write(root / "spec" / "model" / corner / "command.log", "".join(f"sndr_db = {v}\n" for v in values))
 
 
 def test_figures_reads_every_value(tmp_path):
@@ -91,7 +91,7 @@ def test_lowest_sndr_corner_in_both_orders(tmp_path, order):
 
 def test_model_run_without_sndr_fails(tmp_path):
     model_run(tmp_path, {"tt": [60.0]})
-    write(tmp_path / "spec" / "model" / "ss" / "run.log", "error: fit failed\n")
+    write(tmp_path / "spec" / "model" / "ss" / "command.log", "error: fit failed\n")
     with pytest.raises(RunFolderError, match="prints no sndr_db"):
         lowest_sndr_corner(tmp_path)
 

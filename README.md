@@ -18,16 +18,17 @@ the series storage capacitors between the stages hold what is left of each offse
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every row with its limit, figure, corner, source and run, the power by
-block, the power-up sequence and the main curves.
+The datasheet, `doc/datasheet.md`, gives the design, ports and timing, every row with its limit, figure, corner,
+source and run, the fitted model, the power by block, the power-up sequence and the main curves.
 
-Every figure below comes from the `signoff run` of `signoff/hodex.toml` that `make check` made in CI at commit
-038e76b (CI took 2693 s on 8 cores); the CI run at commit 814f40a, with the lock compared, gave the same figures
-in 3004 s. In every bench the comparator is the Magic extraction of the drawn core
+Every figure below comes from the CI run at commit 2046a9e (`.ci/run` on a clean clone: 3555 s on 8 cores, exit 0),
+in which `signoff run signoff/hodex.toml` and `signoff run signoff/hodex_comparator.toml` both ended SIGNOFF PASS
+with every planted fault caught. In every bench the comparator is the Magic extraction of the drawn core
 (`layout/hodex_comparator.tcl`, wiring capacitance only); the bias, VCM and DAC cells are xschem schematics with
 their estimated wire loads, and the sequencer is its gate netlist on the kit's transistor-level cells. The
-"From" column says so as "extracted comparator". Where a row runs at several corners, the worst figure is
-given with its corner. The limits are the specification's; `signoff/pending` lists every row not met yet.
+"From" column says so as "extracted comparator". The model's figures come from the model fitted at the corner to
+its own simulations of the same cells. Where a row runs at several corners, the worst figure is given with its
+corner. The limits are the specification's.
 
 | Row | Limit | Figure | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -41,55 +42,25 @@ given with its corner. The limits are the specification's; `signoff/pending` lis
 | decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | decide |
 | storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | loops |
 | bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell alone) | startup |
-| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | decide |
-| accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | convert |
-| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | offset |
-
-The model's rows are not yet in a CI run. Their figures come from `make model` (the model bench at each
-corner through `signoff sim`) and from `signoff sim signoff/hodex.toml agree --corner C` at the three corners,
-on the tree that added the model; both benches simulate the extracted comparator and the schematic DAC, bias
-and VCM cells at the corner, and the model is fitted to those runs.
-
-| Row | Limit | Figure | Corner | From | Bench |
-|---|---|---|---|---|---|
-| model_sndr | at least 56 dB, each of 20 DAC mismatch draws | 60.52 dB | ff_85C_1v98 | model | model |
+| model_sndr | at least 56 dB, each of 20 DAC mismatch draws | 60.52 dB | ff_85C_1v98 | model (comparator noise an estimate from .noise) | model |
 | model_sndr_stretch (stretch) | at least 59 dB | 60.52 dB | ff_85C_1v98 | model | model |
 | model_agreement | within 1 LSB | 0 LSB | every corner | model against extracted comparator | agree |
+| logic_bench | 0 failures | 0 | no analog corner | RTL (Verilator) and gate netlist (Icarus) | logic |
+| logic_reset | 0 unknown outputs | 0 | no analog corner | RTL and gate netlist (Icarus) | logic |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed sequencer | flow |
+| flow_setup_slack | at least 0 ns | 0.254 ns | slow Liberty | routed sequencer | flow |
+| flow_hold_slack | at least 0 ns | 0.091 ns | slow Liberty | routed sequencer | flow |
+| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | decide |
+| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | extracted comparator | convert |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | offset |
 
-The model of errors and noise (`hodex/model.py`) is charge redistribution on both DACs with the bit weights,
-top-plate capacitance and parasitic share read from a DAC simulation, DAC mismatch drawn from the kit's MIM
-statistics (its coefficient read from the kit's model at run time), kT/C of both top plates, the comparator's
-residual offset at the corner, and two noise estimates from `.noise`: the comparator's on every decision and
-stage 3's storage capacitors' once a sample. The fitted figures, referred to the input, at tt, ss and ff:
-comparator noise 169, 156 and 183 uV rms (estimate), storage noise 7.7, 7.9 and 8.3 uV (estimate), kT/C of
-both DACs 40, 31 and 49 uV, offset -11, -19 and -4 uV, top-plate capacitance 5.81, 7.19 and 4.65 pF with an
-array share of 0.954, 0.963 and 0.942, chain gain 242, 168 and 305. Each model run takes about 30 s; each
-agree run about 13 minutes, nearly all of it the converter. The spectrum of the worst draw at the worst corner
-is what `make sndr` prints and writes to `build/sndr`.
-
-The logic rows (logic_bench, logic_reset and the flow's) are built but not yet in a CI run; `signoff run
-signoff/hodex.toml` ends SIGNOFF OPEN while any row stands in `signoff/pending`. The drawn
-core's own configuration, `signoff/hodex_comparator.toml`, ends SIGNOFF PASS in the same CI run: DRC clean,
-LVS matched, the extraction, and its rows on the core alone (alone_decision_time, alone_chain_gain).
-
-Other figures of the same run: offset mean and sigma -0.020 and 0.083 mV (tt), -0.041 and 0.095 mV (ss),
--0.015 and 0.097 mV (ff), 40 samples each; chain gain (A alpha)^3 from the top plates to the latch 233, 156 and
-302; tail current 97, 59 and 158 uA, self-bias level 1.29, 1.29 and 1.24 V; VCM at the measured sampling edge
-0.800, 0.796 and 0.801 V. The converter's power at ff_85C_1v98 is 1.05 mW (its row is bound at typical only).
-The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
-
-The drawn comparator core is 6424 um^2 with 593 fF of extracted wiring capacitance (Magic, C-only); its
-layout is `doc/hodex_comparator_layout.png`.
-
-The sequencer's rows come from `signoff sim signoff/hodex.toml logic` and `... flow`, run outside CI on the
-sources that added them. logic_bench: 0 failures (the bench in Verilator on the RTL, 301 random starts, each
-locked within 18 clock edges, and in Icarus on the gate netlist); logic_reset: 0 unknown outputs (Icarus, RTL
-and gates). The stock OpenROAD flow at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty with a 5 % derate, 40 MHz
-and a 45 % high time: flow_violations 0, flow_setup_slack 0.254 ns (slow corner; 1.601 ns at the fast one),
-flow_hold_slack 0.091 ns (slow corner; 0.102 ns at the fast one); the flow took 79 s on 2 threads.
-
-The codes of the same run at tt_27C_1v80, for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029, +0.250,
-+0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 852 and 1016.
+The drawn core's own configuration, `signoff/hodex_comparator.toml`, holds DRC, LVS, the extraction and its rows
+on the core alone (alone_decision_time 17.0 ns and alone_chain_gain 151, both at ss_n40C_1v62). The core is
+6424 um^2 with 593 fF of extracted wiring capacitance (Magic, C-only); its layout is
+`doc/hodex_comparator_layout.png`. The codes at every corner, for VINP - VINN of -0.990, -0.700, -0.333, -0.0049,
++0.0029, +0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 853 and 1016, the same as the model's with
+its noise off. The crossings (`make crossings`, outside CI) are in `doc/crossings.md`; they were run on an
+earlier tree, before the convert and wake decks moved to reltol 3e-4.
 
 ## Use
 

@@ -75,16 +75,16 @@ Power the macro up as described under Power-up below, apply CLK and release PD. 
 converts continuously, one code every 16 clocks, and DONE marks each code. For a burst we release PD, take the
 codes on DONE and raise PD again. No code needs to be thrown away, because the first conversion after release
 gives no DONE. The table below shows the codes of the eight DC inputs at typical, from the CI run at
-814f40a (extracted comparator).
+2046a9e (extracted comparator).
 
 | VINP - VINN (V) | -0.990 | -0.700 | -0.333 | -0.0049 | +0.0029 | +0.250 | +0.666 | +0.985 |
 |---|---|---|---|---|---|---|---|---|
 | Ideal code | 5 | 153 | 341 | 509 | 513 | 640 | 852 | 1016 |
-| Code at tt_27C_1v80 | 4 | 153 | 341 | 509 | 513 | 640 | 852 | 1016 |
+| Code at tt_27C_1v80 | 4 | 153 | 341 | 509 | 513 | 640 | 853 | 1016 |
 
 ## Results
 
-Every figure in the table below comes from the CI run at commit 814f40a, which ran `signoff run` on
+Every figure in the table below comes from the CI run at commit 2046a9e, which ran `signoff run` on
 `signoff/hodex.toml` and on `signoff/hodex_comparator.toml`. "Extracted comparator" means that the comparator
 is the Magic extraction (capacitance only) of the drawn core, while the DAC, VCM and bias cells are xschem
 schematics with estimated wire loads and the sequencer is its gate netlist on the kit's transistor-level cells.
@@ -95,21 +95,29 @@ its corner. The limits are the specification's, and rows marked as the project's
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | CI at 814f40a |
-| accuracy | within 3 LSB | 1 LSB | every corner (1 LSB at each) | extracted comparator | CI at 814f40a |
-| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | CI at 814f40a |
-| active_power | at most 1 mW | 0.606 mW | tt_27C_1v80 | extracted comparator | CI at 814f40a |
-| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 (1.039 us at tt and ff) | extracted comparator | CI at 814f40a |
-| power_down_current | at most 5 uA | 0.042 uA | ff_85C_1v98 | extracted comparator | CI at 814f40a |
-| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.325 mV | ss_n40C_1v62 | extracted comparator | CI at 814f40a |
-| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | CI at 814f40a |
-| storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | CI at 814f40a |
-| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell with three tail loads) | CI at 814f40a |
-| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | CI at 814f40a |
-| accuracy_duty (own row) | within 3 LSB | 2 LSB | ss_n40C_1v62, 45 % duty | extracted comparator | CI at 814f40a |
-| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | CI at 814f40a |
-| alone_decision_time (own row) | at most 20 ns | 17.0 ns | ss_n40C_1v62 | extracted core alone | CI at 814f40a |
-| alone_chain_gain (own row) | at least 67 | 151 | ss_n40C_1v62 | extracted core alone | CI at 814f40a |
+| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | CI at 2046a9e |
+| accuracy | within 3 LSB | 1 LSB | every corner (1 LSB at each) | extracted comparator | CI at 2046a9e |
+| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | CI at 2046a9e |
+| active_power | at most 1 mW | 0.606 mW | tt_27C_1v80 | extracted comparator | CI at 2046a9e |
+| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 (1.039 us at tt and ff) | extracted comparator | CI at 2046a9e |
+| power_down_current | at most 5 uA | 0.042 uA | ff_85C_1v98 | extracted comparator | CI at 2046a9e |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.325 mV | ss_n40C_1v62 | extracted comparator | CI at 2046a9e |
+| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | CI at 2046a9e |
+| storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | CI at 2046a9e |
+| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell with three tail loads) | CI at 2046a9e |
+| model_sndr | at least 56 dB, -1 dBFS near 1 MHz, each of 20 DAC mismatch draws | 60.52 dB | ff_85C_1v98 (60.61 dB at tt, 60.69 dB at ss) | model fitted to the extracted comparator and schematic DAC at the corner | CI at 2046a9e |
+| model_sndr_stretch (stretch) | at least 59 dB | 60.52 dB | ff_85C_1v98 | same | CI at 2046a9e |
+| model_agreement | within 1 LSB, eight DC inputs | 0 LSB | every corner | model with its noise off against the converter with the extracted comparator | CI at 2046a9e |
+| logic_bench | 0 failures | 0 | tt_27C_1v80 (no analog corner) | RTL in Verilator and gate netlist in Icarus | CI at 2046a9e |
+| logic_reset | 0 unknown outputs | 0 | tt_27C_1v80 (no analog corner) | RTL and gate netlist in Icarus | CI at 2046a9e |
+| flow_violations | 0 | 0 | slow and fast Liberty | sequencer routed by the stock OpenROAD flow | CI at 2046a9e |
+| flow_setup_slack | at least 0 ns, 5 % derate | 0.254 ns | slow Liberty (1.601 ns at fast) | same | CI at 2046a9e |
+| flow_hold_slack | at least 0 ns, 5 % derate | 0.091 ns | slow Liberty (0.102 ns at fast) | same | CI at 2046a9e |
+| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | CI at 2046a9e |
+| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | extracted comparator | CI at 2046a9e |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | CI at 2046a9e |
+| alone_decision_time (own row) | at most 20 ns | 17.0 ns | ss_n40C_1v62 | extracted core alone | CI at 2046a9e |
+| alone_chain_gain (own row) | at least 67 | 151 | ss_n40C_1v62 | extracted core alone | CI at 2046a9e |
 
 The comparator offset is abs(mean) + 3 sigma of 40 fixed-seed mismatch samples, with the sample standard
 deviation. The mean and sigma are -0.020 and 0.083 mV at tt_27C_1v80, -0.041 and 0.095 mV at ss_n40C_1v62 and
@@ -118,50 +126,53 @@ deviation. The mean and sigma are -0.020 and 0.083 mV at tt_27C_1v80, -0.041 and
 to the SR latch's change of state for 250 uV beyond the measured trip point, after a full-scale trial of the
 other sign. It is 16.5 ns at tt_27C_1v80 and 16.3 ns at ff_85C_1v98. The chain gain (A alpha)^3 from the top
 plates to the latch is 233, 156 and 302 at tt, ss and ff in the decide bench. In the same CI run the drawn core
-is DRC clean, and LVS matches 90 devices and 11 ports. The core is 6424 um^2 with 593 fF of extracted wiring
-capacitance.
+is DRC clean and its netlists match uniquely in LVS (netgen). The core is 6424 um^2, with 593 fF of extracted
+wiring capacitance (design notes).
+
+The model (`hodex/model.py`) is fitted at each corner by the model bench's own simulations of both DACs and the
+comparator. It converts a -1 dBFS sine of 4096 coherent samples near 1 MHz at 2 MS/s for 20 fixed-seed DAC
+mismatch draws, with the kit's MIM mismatch coefficient (0.47 % um) read from the kit's model at run time. The
+fitted figures at tt, ss and ff, referred to the input, are below. The two noise figures are estimates from
+`.noise` on the comparator in its amplify state, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
+
+| Fitted at the corner (CI at 2046a9e) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| comparator noise on each decision, estimate | 169 uV rms | 155 uV rms | 183 uV rms |
+| stage 3's storage noise once a sample, estimate | 7.7 uV rms | 7.9 uV rms | 8.3 uV rms |
+| top-plate capacitance, each side | 5.81 pF | 7.19 pF | 4.65 pF |
+| array share of the top plate | 0.954 | 0.963 | 0.942 |
+| residual offset without mismatch | -11 uV | -19 uV | -4 uV |
+| chain gain (A alpha)^3 | 242 | 168 | 305 |
+| lowest SNDR of 20 draws, ENOB and SFDR of that draw | 60.61 dB, 9.78, 82.5 dB | 60.69 dB, 9.79, 82.1 dB | 60.52 dB, 9.76, 82.3 dB |
+
+With its noise off, the model gives the same eight codes as the converter on transistors at every corner (4,
+153, 341, 509, 513, 640, 853 and 1016). The logic rows come from the sequencer's self-checking bench, run in
+Verilator on the RTL from random flip-flop states and in Icarus on the gate netlist, from its reset test in
+Icarus, and from the stock OpenROAD flow (sky130hd, slow and fast Liberty with a 5 % derate, the clock at 25 ns
+with a 45 % high time). The flow makes its own netlist of the RTL, and the converter's benches simulate the
+one that `logic/synth.tcl` writes.
 
 Power-down current and active power are bound at one corner each. The converter's power at the other corners
 is 0.346 mW at ss_n40C_1v62 and 1.047 mW at ff_85C_1v98 (same run, convert bench). The figures at the
 crossings of the specification's ranges, run outside CI, are in `doc/crossings.md`.
-
-### Rows still to be filled
-
-The rows below have no figure yet. The Python model with its model and agree benches, the sequencer's
-self-checking bench with its Icarus reset test, and the OpenROAD flow script are being built, and each row
-stands in `signoff/pending` until its bench runs in CI. The model's spectrum plot (`doc/hodex_spectrum.png`) is
-drawn by `make plots` once a run holds the model bench.
-
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| model_sndr | at least 56 dB, -1 dBFS near 1 MHz | to be filled | worst corner | model | to be filled |
-| model_sndr_stretch (stretch) | at least 59 dB | to be filled | worst corner | model | to be filled |
-| model_agreement | within 1 LSB, eight DC inputs | to be filled | each corner | model against the converter on transistors | to be filled |
-| logic_bench | 0 failures | to be filled | tt_27C_1v80 | RTL | to be filled |
-| logic_reset | 0 unknown outputs | to be filled | tt_27C_1v80 | RTL | to be filled |
-| flow_violations | 0 | to be filled | slow and fast corners | routed sequencer | to be filled |
-| flow_setup_slack | at least 0 ns, 5 % derate | to be filled | slow and fast corners | routed sequencer | to be filled |
-| flow_hold_slack | at least 0 ns, 5 % derate | to be filled | slow and fast corners | routed sequencer | to be filled |
 
 ## Power by block
 
 The active power row counts AVDD and both references while the converter runs at 2 MS/s. The table splits it by
 block. The comparator's figure is its AVDD pin current in the loops bench times AVDD. There the comparator sits in
 its sampling state, the latch draws nothing, and the bench prints the pin current over three as the tail current.
-The bias figure is the bias cell's own supply current at its operating point in the startup bench, times AVDD. The
-VCM divider's figure comes from a short transient of the hodex_vcm schematic alone between the board's references,
-with PD released at 0.5 us and the currents averaged from 2 to 3 us. It was run once outside CI, with the netlists
-and corner models of the CI run at 814f40a, and gave 7.44, 6.83 and 8.32 uA from VREFP at tt, ss and ff, with VCM
-at 0.799 V. The last line before the total is found by difference from the convert bench's p_active_mw, and holds
-the DAC's switching charge from the references and AVDD, the latch and the switch drivers.
+The bias figure is the bias cell's own supply current at its operating point in the startup bench, times AVDD. No
+bench isolates the VCM divider. Its 140 kohm between the references draws about 7 uA, so about 7 uW, by hand. The
+last line before the total is found by difference from the convert bench's p_active_mw, and holds the VCM
+divider, the DAC's switching charge from the references and AVDD, the latch and the switch drivers.
 
 | Block | Found from | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
-| comparator, three preamplifier tails | loops, extracted comparator, CI at 814f40a | 526 uW | 285 uW | 939 uW |
-| bias | startup, schematic, CI at 814f40a | 37 uW | 21 uW | 66 uW |
-| VCM divider | transient of the schematic, outside CI | 8 uW | 7 uW | 8 uW |
-| DAC from the references, latch and switch drivers | by difference | 35 uW | 33 uW | 34 uW |
-| total from AVDD and the references | convert, extracted comparator, CI at 814f40a | 606 uW | 346 uW | 1047 uW |
+| comparator, three preamplifier tails | loops, extracted comparator, CI at 2046a9e | 526 uW | 285 uW | 939 uW |
+| bias | startup, schematic, CI at 2046a9e | 37 uW | 21 uW | 66 uW |
+| VCM divider, DAC from the references, latch and switch drivers | by difference | 43 uW | 40 uW | 42 uW |
+| total from AVDD and the references | convert, extracted comparator, CI at 2046a9e | 606 uW | 346 uW | 1047 uW |
 
 The tail current is 97, 59 and 158 uA a stage at tt, ss and ff. It follows the constant-gm bias, which is why
 the fast corner takes more than 1 mW while the row, bound at typical, is met. No run measures the sequencer's
@@ -181,37 +192,43 @@ about 1.04 us after release, carries a code within 3 LSB at every corner (wake_u
 
 ![Wake-up from power-down](hodex_wake.png)
 
-The wake-up plot shows the wake run at its worst corner, ss_n40C_1v62, from the CI run at 814f40a (extracted
+The wake-up plot shows the wake run at its worst corner, ss_n40C_1v62, from the CI run at 2046a9e (extracted
 comparator). DVDD comes up with PD high, PD falls at 0.5 us, and every code from the first DONE on is one LSB
 from ideal for VINP - VINN = -0.333 V.
 
 ## 2.5 MS/s mode
 
 With a 40 MHz clock the same 16-clock sequence gives 2.5 MS/s. The convert bench at tt_27C_1v80 and 40 MHz
-gives all eight codes within 1 LSB (the stretch row accuracy_40mhz) and 0.614 mW, in the CI run at 814f40a
+gives all eight codes within 1 LSB (the stretch row accuracy_40mhz) and 0.614 mW, in the CI run at 2046a9e
 with the extracted comparator. This mode is specified at typical only, and no other corner has been run at
 40 MHz.
 
 ## Main curves
 
 Every plot is drawn by `doc/plots.py` from a signoff build folder. The committed plots come from the CI run at
-814f40a, made by `make plots RUN=<its build folder> RUN_NAME="CI at 814f40a" PLOTS="codes offset wake"`.
+2046a9e, made by `make plots RUN=<its build folder> RUN_NAME="CI at 2046a9e"`.
+
+![Model spectrum](hodex_spectrum.png)
+
+The spectrum of the model's draw with the lowest SNDR at the corner with the lowest SNDR, ff_85C_1v98, from the
+model bench of the CI run at 2046a9e (model fitted to the extracted comparator and the schematic DAC). The
+comparator noise in it is an estimate from `.noise`.
 
 ![Codes of the eight DC inputs](hodex_codes.png)
 
 The codes of the eight DC inputs against the ideal transfer, with each error in LSB below, for every convert
-run of the CI run at 814f40a (extracted comparator). The three corners run at 32 MHz and 50 % duty, and the
+run of the CI run at 2046a9e (extracted comparator). The three corners run at 32 MHz and 50 % duty, and the
 duty and 40 MHz runs are marked. The dashed lines are the 3 LSB limit.
 
 ![Comparator offset](hodex_offset.png)
 
 The residual input offset of the 40 mismatch samples at ss_n40C_1v62, the corner with the largest
-abs(mean) + 3 sigma, from the offset bench of the CI run at 814f40a (extracted comparator). The shaded band is
+abs(mean) + 3 sigma, from the offset bench of the CI run at 2046a9e (extracted comparator). The shaded band is
 mean +/- 3 sigma. The limit of 2.0 mV lies far outside the axis.
 
 ![Layout of the comparator core](hodex_comparator_layout.png)
 
 The drawn comparator core (`layout/hodex_comparator.tcl`), plotted by `doc/layout_plot.py` from the GDS of
 `make layout`. The layout scripts have changed only in a comment since the plot was made, so it is the layout
-that the CI run at 814f40a extracted. The three identical preamplifier stages are stacked under the latch, each
+that the CI run at 2046a9e extracted. The three identical preamplifier stages are stacked under the latch, each
 with its load resistors at the top, its input pair in the middle column and its two storage capacitors below.

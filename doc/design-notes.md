@@ -72,10 +72,13 @@ same 16.27 and 16.51 ns as before the change.
 
 **CI took 45 minutes on the extracted comparator.** The CI run at commit 038e76b took 2693 s, 2469 s of it in
 signoff's spec check of `signoff/hodex.toml`: 120 offset samples at 85 to 96 s each (eight at once on 8 cores,
-reltol 3e-4, about 23 minutes), the convert runs at about 10 minutes and the wake runs at about 6 minutes each.
-The CI run at commit 814f40a took 3004 s, 2778 s of it in the spec check. Against the schematic comparator at reltol 1e-3 the offset sample took 15 s and the whole CI 18 minutes. It is
-left as it is, within the 120-minute bound of CI; the offset search (+/-3 mV in 7 steps for each pre-trial sign,
-after two warm-up cycles) is where time would be won.
+reltol 3e-4, about 23 minutes), the convert runs at about 10 minutes and the wake runs at about 6 minutes each. The
+CI run at commit 814f40a took 3004 s, 2778 s of it in the spec check. Against the schematic comparator at reltol
+1e-3 the offset sample took 15 s and the whole CI 18 minutes. It is left as it is, within the 120-minute bound of
+CI; the offset search (+/-3 mV in 7 steps for each pre-trial sign, after two warm-up cycles) is where time would be
+won. The CI run at commit 2046a9e took 3555 s, 3260 s of it in the spec check: the offset samples at 100 to 114 s
+each, the six convert runs at 780 to 926 s now that the deck runs at reltol 3e-4, the three agree runs at 782 to
+885 s (each one a whole convert run), and the wake runs at 426 to 481 s; the planted faults took 252 s.
 
 ## Model
 

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hodex import sndr
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
 
@@ -81,22 +83,10 @@ def lowest_sndr_corner(run):
 
 def read_spectrum(path):
     """frequency_hz and dbfs columns of a model spectrum, after its header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunFolderError(f"{path}: no such spectrum")
-    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or [word.strip() for word in lines[0].split(",")] != ["frequency_hz", "dbfs"]:
-        raise RunFolderError(f"{path}: header is not 'frequency_hz,dbfs'")
     try:
-        table = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
-    except ValueError as error:
-        raise RunFolderError(f"{path}: unreadable row ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 16:
-        raise RunFolderError(f"{path}: fewer than 16 rows of two columns")
-    frequency, dbfs = table[:, 0], table[:, 1]
-    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(dbfs)):
-        raise RunFolderError(f"{path}: frequencies not increasing or levels not finite")
-    return frequency, dbfs
+        return sndr.read_spectrum(path)
+    except sndr.SpectrumError as error:
+        raise RunFolderError(str(error)) from None
 
 
 def netlist_source(run):

@@ -96,6 +96,8 @@ def read_spectrum(path):
         raise SpectrumError(f"{path}: unreadable line ({error})") from error
     if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 16 or np.any(np.diff(rows[:, 0]) <= 0):
         raise SpectrumError(f"{path}: not a whole spectrum")
+    if not np.all(np.isfinite(rows)):
+        raise SpectrumError(f"{path}: levels that are not numbers")
     return rows[:, 0], rows[:, 1]
 
 
@@ -129,13 +131,9 @@ def report(folder, corners, out):
     out.mkdir(parents=True, exist_ok=True)
     lines = ["frequency_hz,dbfs"] + [f"{f:.6g},{d:.4f}" for f, d in zip(frequency, dbfs)]
     (out / "spectrum.csv").write_text("\n".join(lines) + "\n")
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        print("matplotlib is not installed: no plot")
-        return corner
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(frequency / 1e3, dbfs, linewidth=0.6)
     axes.set_xlabel("frequency (kHz)")

@@ -88,15 +88,19 @@ check: all venv test
 XCONFIG := crossings/hodex.toml
 XCORNERS := ss_n40C_1v62_rclow ff_85C_1v62_rclow ff_85C_1v62_rchigh ff_n40C_1v98_rclow
 XBENCHES := startup loops decide offset pd wake convert
-crossings: all venv
-	@mkdir -p build/crossings
-	for corner in $(XCORNERS); do for bench in $(XBENCHES); do \
-	  case $$bench in convert) at="$(BASE)";; offset) at="--samples 0";; *) at="";; esac; \
-	  signoff sim -j 1 $(XCONFIG) $$bench --corner $$corner $$at --out build/crossings/$$bench-$$corner \
-	    2>&1 | tee build/crossings/$$bench-$$corner.log; \
-	  echo $${PIPESTATUS[0]} > build/crossings/$$bench-$$corner.rc; done; done
+# longest runs first, so that make -j N ends soonest
+XRUNS := $(foreach bench,convert wake pd decide offset loops startup,$(XCORNERS:%=build/crossings/$(bench)-%.rc))
+crossings: $(XRUNS)
 	python3 crossings/collect.py build/crossings --corners "$(XCORNERS)" --benches "$(XBENCHES)" \
 	  -o build/crossings/table.md
+
+# one run a target, so make -j N runs N of them at once; a failed run still writes its exit status
+build/crossings/%.rc: all venv
+	@mkdir -p build/crossings && rm -rf build/crossings/$*
+	bench=$(firstword $(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
+	case $$bench in convert) at="$(BASE)";; offset) at="--samples 0";; *) at="";; esac; \
+	signoff sim -j 1 $(XCONFIG) $$bench --corner $$corner $$at --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1; echo $$? > $@
 
 # the datasheet's plots from a signoff build folder; PLOTS picks some of spectrum codes offset wake
 RUN ?= build/signoff/hodex

@@ -94,8 +94,9 @@ crossings: $(XRUNS)
 	python3 crossings/collect.py build/crossings --corners "$(XCORNERS)" --benches "$(XBENCHES)" \
 	  -o build/crossings/table.md
 
-# one run a target, so make -j N runs N of them at once; a failed run still writes its exit status
-build/crossings/%.rc: all venv
+# one run a target, so make -j N runs N of them at once; a failed run still writes its exit status, and a
+# run with an exit status is not run again (remove its .rc to run it again)
+build/crossings/%.rc: | all venv
 	@mkdir -p build/crossings && rm -rf build/crossings/$*
 	bench=$(firstword $(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); \
 	case $$bench in convert) at="$(BASE)";; offset) at="--samples 0";; *) at="";; esac; \

@@ -59,8 +59,8 @@ on the core alone (alone_decision_time 17.0 ns and alone_chain_gain 151, both at
 6424 um^2 with 593 fF of extracted wiring capacitance (Magic, C-only); its layout is
 `doc/hodex_comparator_layout.png`. The codes at every corner, for VINP - VINN of -0.990, -0.700, -0.333, -0.0049,
 +0.0029, +0.250, +0.666 and +0.985 V, are 4, 153, 341, 509, 513, 640, 853 and 1016, the same as the model's with
-its noise off. The crossings (`make crossings`, outside CI) are in `doc/crossings.md`; they were run on an
-earlier tree, before the convert and wake decks moved to reltol 3e-4.
+its noise off. The crossings (`make crossings`, outside CI, run at commit a5afbc7 on the extracted comparator) are
+in `doc/crossings.md`: every row met at all four, with the same eight codes.
 
 ## Use
 
@@ -75,8 +75,8 @@ and `make seq` (the build steps), `make layout` (the comparator core drawn by Ma
 `build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
 at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`, as the logic bench runs
 them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the startup, loops,
-decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI; figures
-in `doc/crossings.md`), `make plots RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder,
+decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI, one
+target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make plots RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder,
 `PLOTS` picking some of spectrum, codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr`
 (then the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG).
 

@@ -4,17 +4,19 @@
 allow. The configuration `crossings/hodex.toml` includes `signoff/hodex.toml` (cells, benches and the locked
 limits) and adds the four corners below, which move the resistor and capacitor corners apart from the process;
 CI does not run it. Each run is `signoff sim -j 1 crossings/hodex.toml BENCH --corner C --out
-build/crossings/BENCH-C`, and `crossings/collect.py` gathers every printed figure into
-`build/crossings/table.md`.
+build/crossings/BENCH-C`, one make target a run (`make -j 8 crossings` runs eight at once), and
+`crossings/collect.py` gathers every printed figure into `build/crossings/table.md`.
 
 The benches were startup, loops, decide (its base run and the 45 and 55 % duty runs of the decision_time_duty
 row), offset (one nominal run, `--samples 0`: no mismatch), pd, wake and convert (`--at duty=0.5 --at
 fclk=32e6`, as `make typ`). In every run the comparator is the Magic extraction of the drawn core
 (`layout/hodex_comparator.tcl`, C-only, as in the locked configuration); the other blocks are the schematic
 netlists (xschem leaf cells, the converter netlist and the sequencer's gate netlist on the kit's
-transistor-level cells). Startup, loops, pd, wake and convert at the first three crossings ran at commit
-4cbbdfb; offset and decide at all four and convert at ff_n40C_1v98_rclow ran at commit c977704, whose offset
-and decide decks run at reltol 3e-4 (the only change between the two commits in a file that these runs read).
+transistor-level cells). All 28 runs ran on the tree of commit a5afbc7 (`make -j 8 crossings`), in which
+offset, decide, convert and wake run at reltol 3e-4. Two convert runs ran again with convert's time-out at
+40 min (commit 67ac568, which changes only that time-out and the make rule): ff_n40C_1v98_rclow, which had run
+past the 20 min time-out, and ss_n40C_1v62_rclow, whose run folder a second `make crossings` had emptied (see
+below).
 
 | Corner | Process | Temperature | AVDD = DVDD | Resistors and capacitors |
 |---|---|---|---|---|
@@ -45,6 +47,8 @@ full-scale pre-trial.
 | accuracy (convert.err_max_lsb) | within 3 LSB | 1 | 1 | 1 | 1 |
 | active_power (convert.p_active_mw) | at most 1 mW (tt_27C_1v80) | 0.575 | 0.715 | 0.445 | 0.675 |
 
+signoff sim judged all 44 of its row lines met (`build/crossings/table.md`).
+
 The offset search steps by 0.047 mV over +/-3 mV, so -0.023 mV is the bracket just below zero; every decide
 search bracketed at the same trip point as the offset run.
 
@@ -59,11 +63,33 @@ search bracketed at the same trip point as the offset run.
 | self-bias level, V (loops) | 1.178 | 1.020 | 1.137 | 1.541 |
 | unit tail current at start-up, uA (startup) | 21.8 | 28.6 | 16.1 | 20.4 |
 | latch input at the last strobe of the offset search, mV | -8.3 | -10.2 | -7.0 | -7.3 |
-| codes of the eight inputs (convert), lowest to highest | 5 to 1016 | 4 to 1016 | 4 to 1016 | 5 152 340 509 512 640 852 1017 |
+| codes of the eight inputs (convert), lowest to highest | 4 153 341 509 513 640 853 1016 | the same | the same | the same |
 
 The inputs are the eight of `make typ` (-0.990 to +0.985 V).
 
+## Run times
+
+Wall time of each run, from the first file in its run folder to its exit status, one thread each with eight
+runs at once (`make -j 8 crossings`, commit a5afbc7): convert 774 and 795 s at the two ff_85C_1v62 corners;
+wake 546, 446, 446 and 896 s; pd 298, 238, 238 and 554 s; decide (three runs in one) 281, 260, 268 and 367 s;
+offset 85, 97, 111 and 142 s; loops 14 to 27 s; startup 1 to 2 s (corners in the order of the tables). The
+second convert runs ran as the other runs were ending (ff_n40C_1v98_rclow, 1211 s) and alone
+(ss_n40C_1v62_rclow, 802 s). The cold, high-supply crossing is the slowest for every
+bench but startup.
+
 ## Failures and what was mended
+
+In the runs at commit a5afbc7:
+
+- convert at ff_n40C_1v98_rclow: signoff sim stopped ngspice at the bench's 20 min time-out, so the accuracy
+  and power rows were not measured there. The run was not stuck: alone on the machine it took 1211 s. In CI the
+  convert runs take up to about 15 min at ss_n40C_1v62 with eight runs at once, close to the same time-out, so
+  convert's time-out is now 40 min, the agree bench's (commit 67ac568); no limit of a row changed. Run again, it met every
+  row (above).
+- A second plain `make crossings`, meant only to collect the table, ran the first convert target again, because
+  each run's target depended on the phony `all`; the run was stopped, but its folder and log had already been
+  emptied. The rule now takes `all` and `venv` as order-only prerequisites, so a run with an exit status is not
+  run again, and the convert run at ss_n40C_1v62_rclow ran again at commit 67ac568.
 
 An earlier run of the same crossings, on the schematic comparator at commit 0dbf02d, failed at
 ff_n40C_1v98_rclow three times; a first run on the extracted core at commit 4cbbdfb failed once more:
@@ -77,12 +103,8 @@ ff_n40C_1v98_rclow three times; a first run on the extracted core at commit 4cbb
 - pd at ff_n40C_1v98_rclow (0dbf02d): 4.0 nA was refused by signoff sim as a figure not printed in uA. The pd
   bench now declares i_pd_ua as printed; it reads 0.0037 uA above.
 - convert at ff_n40C_1v98_rclow (0dbf02d): 4 LSB, the seventh conversion ending one clock early. At commit c977704
-  the same run gives 1 LSB and a DONE every 0.5 us (4.540 us for the seventh). The sequencer now holds the DAC code
-  through count 0 (design notes, "The sequencer cleared the code too early"); this crossing was not run
-  between the two commits, so the run does not show which change mended it.
-
-The convert run at ff_n40C_1v98_rclow was started outside `make` without the project's Python environment on
-PATH, so signoff sim's post of that run failed (no spicelib) after ngspice had finished; the codes and
-err_max_lsb above come from `python3 -m hodex.post convert` run by hand with `build/venv` on the same raw file,
-and the power from the deck's own `p_active_mw` line in its run log.
-
+  (convert at reltol 1e-3) the same run gave 1 LSB with codes 5, 152, 340, 509, 512, 640, 852 and 1017; at
+  a5afbc7/67ac568 (reltol 3e-4) it gives the codes above, the same as at every other corner. Between 0dbf02d and
+  c977704 the sequencer came to hold the DAC code through count 0 (design notes, "The sequencer cleared the code
+  too early"); this crossing was not run between those two commits, so the runs do not show which change mended
+  it.

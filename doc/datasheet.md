@@ -155,8 +155,8 @@ one that `logic/synth.tcl` writes.
 
 Power-down current and active power are bound at one corner each. The converter's power at the other corners
 is 0.346 mW at ss_n40C_1v62 and 1.047 mW at ff_85C_1v98 (same run, convert bench). The figures at the
-crossings of the specification's ranges, run outside CI on an earlier tree (before the convert and wake decks
-moved to reltol 3e-4), are in `doc/crossings.md`.
+crossings of the specification's ranges, run outside CI at commit a5afbc7 on the extracted comparator (every
+row met, the same eight codes, active power 0.445 to 0.715 mW), are in `doc/crossings.md`.
 
 ## Power by block
 

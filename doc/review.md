@@ -19,7 +19,7 @@ as schematics.
 | DR-9 | convert and offset at ss_n40C_1v62 (cap high) and ff_85C_1v98 (cap low) | both run at both corners and are met |
 | DR-10 | datasheet power-up section | met: the power-up section of `doc/datasheet.md` states the order (AVDD and DVDD with PD high, then the references and the input, then PD release); the VREFP switches and their gate drivers sit on VREFP, and every converter and comparator bench applies the references before AVDD |
 | R2-1 | offset and decide on the extracted comparator in the analog configuration | met: hodex_comparator has its layout key in `signoff/hodex.toml`, so every row runs on its extraction (figures under DR-1 and DR-2); `signoff/hodex_comparator.toml` ends SIGNOFF PASS (DRC, LVS, extraction, alone rows) |
-| R2-2 | CLK duty range 45 to 55 %, convert and decide at both ends | met on the extracted comparator: decision_time_duty 18.5 ns at worst (ss, 55 %), accuracy_duty 2 LSB (ss, 45 %) |
+| R2-2 | CLK duty range 45 to 55 %, convert and decide at both ends | met on the extracted comparator: decision_time_duty 18.5 ns at worst (ss, 55 %), accuracy_duty 1 LSB at worst (ss, 45 and 55 %) |
 | R3-1 | offset: a full-scale pre-trial before every search trial, a search after each sign, hysteresis_mv as the own row comparator_hysteresis | met: hysteresis within +/-0.047 mV (one search step) in all 120 samples; the 1 fF from Q to stage 1's gate, run once outside CI in a copy, reads hysteresis_mv = -9.09 (design notes); the memory of held-out conversions lives in the DAC's top-plate sampling, about 0.1 LSB after a full-scale step at ss (design notes) |
 | R3-2 | the fault sr_pullup_long in place of sr_held, with its search bracketing | met (see DR-3) |
 | R3-3 | pytest cases: negative worst error, wake at exactly 3 and 4 LSB, a bad last code, a single good code; hodex.post uses the tested worst-error function | met: the pytest cases pass in CI |

@@ -87,9 +87,9 @@ check: all venv test
 # the specification's crossings, outside CI: every run goes on, then one table of all figures
 XCONFIG := crossings/hodex.toml
 XCORNERS := ss_n40C_1v62_rclow ff_85C_1v62_rclow ff_85C_1v62_rchigh ff_n40C_1v98_rclow
-XBENCHES := startup loops decide offset pd wake convert
 # longest runs first, so that make -j N ends soonest
-XRUNS := $(foreach bench,convert wake pd decide offset loops startup,$(XCORNERS:%=build/crossings/$(bench)-%.rc))
+XBENCHES := convert wake pd decide offset loops startup
+XRUNS := $(foreach bench,$(XBENCHES),$(XCORNERS:%=build/crossings/$(bench)-%.rc))
 crossings: $(XRUNS)
 	python3 crossings/collect.py build/crossings --corners "$(XCORNERS)" --benches "$(XBENCHES)" \
 	  -o build/crossings/table.md

@@ -76,8 +76,9 @@ and `make seq` (the build steps), `make layout` (the comparator core drawn by Ma
 at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`, as the logic bench runs
 them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the startup, loops,
 decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI, one
-target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make plots RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder,
-`PLOTS` picking some of spectrum, codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr`
+target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make plots
+RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder, `PLOTS` picking some of spectrum,
+codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr`
 (then the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against

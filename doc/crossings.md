@@ -74,18 +74,17 @@ runs at once (`make -j 8 crossings`, commit a5afbc7): convert 774 and 795 s at t
 wake 546, 446, 446 and 896 s; pd 298, 238, 238 and 554 s; decide (three runs in one) 281, 260, 268 and 367 s;
 offset 85, 97, 111 and 142 s; loops 14 to 27 s; startup 1 to 2 s (corners in the order of the tables). The
 second convert runs ran as the other runs were ending (ff_n40C_1v98_rclow, 1211 s) and alone
-(ss_n40C_1v62_rclow, 802 s). The cold, high-supply crossing is the slowest for every
-bench but startup.
+(ss_n40C_1v62_rclow, 802 s). The cold, high-supply crossing is the slowest for every bench but startup.
 
 ## Failures and what was mended
 
 In the runs at commit a5afbc7:
 
 - convert at ff_n40C_1v98_rclow: signoff sim stopped ngspice at the bench's 20 min time-out, so the accuracy
-  and power rows were not measured there. The run was not stuck: alone on the machine it took 1211 s. In CI the
-  convert runs take up to about 15 min at ss_n40C_1v62 with eight runs at once, close to the same time-out, so
-  convert's time-out is now 40 min, the agree bench's (commit 67ac568); no limit of a row changed. Run again, it met every
-  row (above).
+  and power rows were not measured there. The run was not stuck: run again as the other runs were ending, it
+  took 1211 s. In CI the convert runs take up to about 15 min at ss_n40C_1v62 with eight runs at once, close to
+  the same time-out, so convert's time-out is now 40 min, the agree bench's (commit 67ac568); no limit of a row
+  changed. Run again, it met every row (above).
 - A second plain `make crossings`, meant only to collect the table, ran the first convert target again, because
   each run's target depended on the phony `all`; the run was stopped, but its folder and log had already been
   emptied. The rule now takes `all` and `venv` as order-only prerequisites, so a run with an exit status is not

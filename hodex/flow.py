@@ -1,8 +1,9 @@
 """Figures of the sequencer's run through the stock OpenROAD flow, read from the flow's own metrics and reports.
 
 route_violations counts the detailed router's DRC errors and the nets that break the antenna rule; the slacks are
-the flow's final worst setup and hold slack over its corners. They must agree with each corner's own slack, and
-the final constraints must keep the project's clock, or no figure is given.
+the flow's final worst setup and hold slack over its corners. They must agree with each corner's own slack, the
+final constraints must keep the project's clock and derate, and the routed netlist must hold at most 300 cells
+with logic, or no figure is given.
 """
 
 import json
@@ -89,6 +90,35 @@ def clock_of(text, path):
     return period, *edges
 
 
+DERATE = re.compile(r"set_timing_derate\s+-(early|late)\s+(\S+)")
+
+
+def derates_of(text, path):
+    """{early: factor, late: factor} of an SDC's set_timing_derate lines; both must be there, once each."""
+    found = {}
+    for kind, value in DERATE.findall(text):
+        try:
+            factor = float(value)
+        except ValueError:
+            raise FlowError(f"{path}: unread derate {value!r}") from None
+        if kind in found:
+            raise FlowError(f"{path}: two {kind} derates")
+        found[kind] = factor
+    if sorted(found) != ["early", "late"]:
+        raise FlowError(f"{path}: derates {sorted(found)}, not early and late")
+    return found
+
+
+MAX_CELLS = 300
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", re.M)
+NO_LOGIC = re.compile(r"__(tap|fill|decap)")
+
+
+def logic_cells(text):
+    """Cell instances of a routed netlist, tap, fill and decap cells left out."""
+    return [cell for cell in INSTANCE.findall(text) if not NO_LOGIC.search(cell)]
+
+
 def flow_figures(work, sdc=SDC):
     work = Path(work)
     logs, reports = work / "logs" / STAGES, work / "reports" / STAGES
@@ -116,6 +146,17 @@ def flow_figures(work, sdc=SDC):
         raise FlowError(str(err)) from None
     if any(abs(a - b) > 1e-4 for a, b in zip(wanted, timed)):
         raise FlowError(f"{final_sdc}: clock {timed} (period, rise, fall), not {wanted} as in {sdc}")
+    wanted, timed = derates_of(Path(sdc).read_text(), sdc), derates_of(final_sdc.read_text(), final_sdc)
+    if any(abs(wanted[kind] - timed[kind]) > 1e-4 for kind in wanted):
+        raise FlowError(f"{final_sdc}: derates {timed}, not {wanted} as in {sdc}")
+
+    final_v = work / "results" / STAGES / "6_final.v"
+    try:
+        cells = logic_cells(final_v.read_text())
+    except OSError as err:
+        raise FlowError(str(err)) from None
+    if not cells or len(cells) > MAX_CELLS:
+        raise FlowError(f"{final_v}: {len(cells)} cells with logic, not 1 to {MAX_CELLS}")
 
     figures = {"route_violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
     return figures, corners

@@ -12,17 +12,21 @@ SEQ_PORTS := clk pd cmp trk top fb1 fb2 fb3 lat \
 
 seq: build/logic/hodex_seq.v build/logic/hodex_seq.spice
 
-build/logic/hodex_seq.v: rtl/hodex_seq.sv logic/synth.tcl
+# The converter simulates the netlist that the flow signs off: the routed netlist, clock tree included
+SEQ_FLOW := build/logic/flow
+SEQ_FINAL := $(SEQ_FLOW)/results/sky130hd/hodex_seq/base/6_final.v
+build/logic/hodex_seq.v: rtl/hodex_seq.sv $(wildcard logic/flow/*) logic/flow.sh
 	@mkdir -p build/logic
-	yosys -q -l build/logic/hodex_seq.synth.log -c logic/synth.tcl
-	@test -s $@
+	logic/flow.sh $(SEQ_FLOW) > build/logic/flow.log
+	cp $(SEQ_FINAL) $@
 
 build/logic/hodex_seq.spice: build/logic/hodex_seq.v logic/gl2spice.py
 	python3 logic/gl2spice.py $< --top hodex_seq --ports "$(SEQ_PORTS)" \
 	  --lib $(SEQ_LIB_SPICE) -o $@
 
-# the kit's functional cell models, unit delays
-SEQ_GATES := $(SEQ_VLOG)/primitives.v $(SEQ_VLOG)/sky130_fd_sc_hd.v build/logic/hodex_seq.v
+# the kit's functional cell models, unit delays; the RTL instantiates the code clear's delay cells
+SEQ_CELLS := $(SEQ_VLOG)/primitives.v $(SEQ_VLOG)/sky130_fd_sc_hd.v
+SEQ_GATES := $(SEQ_CELLS) build/logic/hodex_seq.v
 SEQ_GL := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1
 LOGIC_OUT ?= build/logic/bench
 
@@ -30,7 +34,8 @@ LOGIC_OUT ?= build/logic/bench
 build/logic/vl/tb_hodex_seq: rtl/hodex_seq.sv logic/tb_hodex_seq.sv
 	@mkdir -p build/logic/vl
 	verilator --binary --timing --x-initial unique -Wno-ZERODLY -j 2 --Mdir build/logic/vl \
-	  --top-module tb_hodex_seq -o tb_hodex_seq $^ > build/logic/vl/build.log 2>&1 \
+	  -DFUNCTIONAL -DUNIT_DELAY=\#0.1 --top-module tb_hodex_seq -o tb_hodex_seq $(SEQ_CELLS) $^ \
+	  > build/logic/vl/build.log 2>&1 \
 	  || { cat build/logic/vl/build.log >&2; exit 1; }
 
 build/logic/tb_hodex_seq_gl.vvp: logic/tb_hodex_seq.sv build/logic/hodex_seq.v
@@ -39,7 +44,7 @@ build/logic/tb_hodex_seq_gl.vvp: logic/tb_hodex_seq.sv build/logic/hodex_seq.v
 # reset test, Icarus: RTL and gates
 build/logic/tb_hodex_seq_reset.vvp: rtl/hodex_seq.sv logic/tb_hodex_seq_reset.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog $(SEQ_GL) -o $@ $(SEQ_CELLS) $^
 
 build/logic/tb_hodex_seq_reset_gl.vvp: logic/tb_hodex_seq_reset.sv build/logic/hodex_seq.v
 	iverilog $(SEQ_GL) -o $@ $(SEQ_GATES) $<

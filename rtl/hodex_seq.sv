@@ -1,7 +1,8 @@
 // Hodex SAR sequencer. Every state follows from a wrapping 4-bit count of 16 clocks a conversion: four
 // clocks of tracking with offset storage, fb1, fb2, fb3 and top released on successive half clocks, then ten
 // trials with the DAC set at the rising edge and the latch strobed at the falling edge. PD resets it at once
-// and releases it in step with the clock; the first conversion after release gives no done.
+// and releases it in step with the clock; the first conversion after release gives no done. The code's clear
+// lags the reset through delay cells, so that PD in a trial opens the DAC's switches before the code moves.
 
 `timescale 1ns / 1ps
 
@@ -33,6 +34,20 @@ module hodex_seq (
 
   assign rst_n = rsync[1];
 
+  // The reset raises trk, top and fb1..fb3 at once, but the DAC takes about 1.7 ns at ss from TRK to open its
+  // reference switches and close its top-plate switches, against three gate delays from a code line. A code
+  // cleared with the reset would move the bottom plates while the top plates float, so its clear comes through
+  // ten delay cells (about 3.4 ns at ss), and the code holds at clock edges while the reset is asserted.
+  localparam int CLEAR_DELAYS = 10;
+  logic [CLEAR_DELAYS:0] clear_chain;
+  logic                  code_rst_n;
+
+  assign clear_chain[0] = rst_n;
+  for (genvar k = 0; k < CLEAR_DELAYS; k++) begin : g_clear_delay
+    sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(clear_chain[k]), .X(clear_chain[k+1]));
+  end
+  assign code_rst_n = clear_chain[CLEAR_DELAYS];
+
   // rising-edge state
   logic [3:0] cnt;
   logic [9:0] sar;
@@ -50,7 +65,6 @@ module hodex_seq (
       trk   <= 1'b1;
       fb1   <= 1'b1;
       fb3   <= 1'b1;
-      sar   <= 10'd0;
       dout  <= 10'd0;
       done  <= 1'b0;
       first <= 1'b1;
@@ -66,11 +80,16 @@ module hodex_seq (
         first <= 1'b0;
         if (!first) dout <= {sar[9:1], cmp};
       end
-      // SAR register: each bit set at the edge before its trial and kept by a 1
-      // decision; bit 0's decision goes straight to dout. The code is held through
-      // count 0 and cleared at its end: the DAC's reference switches are still on
-      // as trk rises, and a code cleared at that edge kicks the top plates a whole
-      // reference step before the top-plate switches close.
+    end
+
+  // SAR register: each bit set at the edge before its trial and kept by a 1 decision; bit 0's decision goes
+  // straight to dout. The code is held through count 0 and cleared at its end: the DAC's reference switches
+  // are still on as trk rises, and a code cleared at that edge kicks the top plates a whole reference step
+  // before the top-plate switches close.
+  always_ff @(posedge clk or negedge code_rst_n)
+    if (!code_rst_n)
+      sar <= 10'd0;
+    else if (rst_n) begin
       sar[9] <= (cnt == 4'd5) | (sar[9] & (cnt != 4'd0) & !((cnt == 4'd6) & !cmp));
       for (int i = 1; i < 9; i++)
         sar[i] <= (cnt == 4'(14 - i)) | (sar[i] & (cnt != 4'd0) & !((cnt == 4'(15 - i)) & !cmp));

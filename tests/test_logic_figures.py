@@ -113,9 +113,30 @@ def test_flow_final_clock_must_keep_its_waveform(work):
         flow_figures(work)
 
 
+def test_flow_final_derate_must_be_the_projects(work):
+    sdc = work / "results" / STAGES / "6_final.sdc"
+    sdc.write_text(sdc.read_text().replace("-late 1.0500", "-late 1.0000"))
+    with pytest.raises(FlowError, match="derates"):
+        flow_figures(work)
+
+
+def test_flow_counts_logic_cells_only(work):
+    netlist = work / "results" / STAGES / "6_final.v"
+    assert flow.logic_cells(netlist.read_text()) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfstp_1"]
+    # two cells and 299 inverters are one cell too many
+    lines = netlist.read_text().splitlines()
+    extra = [f" sky130_fd_sc_hd__inv_1 _x{k}_ (.A(pd), .Y(_0_));" for k in range(299)]
+    netlist.write_text("\n".join(lines[:-1] + extra + lines[-1:]) + "\n")
+    with pytest.raises(FlowError, match="301 cells"):
+        flow_figures(work)
+
+
 @pytest.mark.parametrize(
     "path, edit",
     [
+        ("results/{}/6_final.sdc", lambda t: t.replace("set_timing_derate -early 0.9500\n", "")),
+        ("results/{}/6_final.sdc", lambda t: t + "set_timing_derate -late 1.05\n"),
+        ("results/{}/6_final.v", lambda t: ""),
         ("logs/{}/5_2_route.json", lambda t: t.replace('"detailedroute__antenna__violating__nets": 1,', "")),
         ("logs/{}/5_2_route.json", lambda t: t.replace('_drc_errors": 2,', '_drc_errors": 2.5,')),
         ("logs/{}/6_report.json", lambda t: t.replace("0.253918", '"0.253918"')),
@@ -137,7 +158,14 @@ def test_flow_garbled_report_gives_no_figure(work, capsys, path, edit):
 
 
 @pytest.mark.parametrize(
-    "path", ["logs/{}/5_2_route.json", "logs/{}/6_report.json", "reports/{}/6_corners.rpt", "results/{}/6_final.sdc"]
+    "path",
+    [
+        "logs/{}/5_2_route.json",
+        "logs/{}/6_report.json",
+        "reports/{}/6_corners.rpt",
+        "results/{}/6_final.sdc",
+        "results/{}/6_final.v",
+    ],
 )
 def test_flow_missing_report(work, path):
     (work / path.format(STAGES)).unlink()

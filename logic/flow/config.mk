@@ -8,6 +8,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../../rtl/hodex_seq.sv
 export SDC_FILE = $(FLOW_DIR)/hodex_seq.sdc
 export HODEX_SDC = $(SDC_FILE)
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/pre_floorplan.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/post_final.tcl
 export SYNTH_HDL_FRONTEND = slang
@@ -19,6 +20,9 @@ export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# the outputs drive only the analog cells' input buffers through about 15 fF each, so no port buffers
+export DONT_BUFFER_PORTS = 1
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

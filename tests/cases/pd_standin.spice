@@ -11,5 +11,20 @@ vrefn refn_b 0 0.3
 vmrefn refn_b refn 0
 iref refp refn 1.5u
 
-vpd pd 0 1.8
+* PD rises at 0.5 us
+vpd pd 0 pwl(0 0 0.5u 0 0.501u 1.8)
+
+* top plates and stage 1's gates at the converter's nesting: before PD's rise a gate 0.3 V above AVDD,
+* which must not count; after it TOPP 0.12 V below AVSS and a gate 0.05 V above AVDD
+.subckt standin_cmp
+vgp x1_gp 0 pwl(0 1.2 0.2u 1.2 0.21u 2.1 0.3u 2.1 0.31u 1.2 0.7u 1.2 0.71u 1.85 0.8u 1.85 0.81u 1.2)
+vgn x1_gn 0 1.2
+.ends
+.subckt standin_adc
+vtopp topp 0 pwl(0 0.8 0.6u 0.8 0.61u -0.12 0.65u -0.12 0.66u 0.8)
+vtopn topn 0 0.8
+xcmp standin_cmp
+.ends
+xadc standin_adc
+
 .tran 1n 3u 0 5n

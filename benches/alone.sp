@@ -1,6 +1,6 @@
 Hodex comparator core alone: 1 mV steps of each sign after a decision of the other, and the chain gain
-* VBN comes from a tail unit carrying the bias cell's current at the corner ({iunit}), and the inputs
-* see the DAC's top-plate capacitance through a low source impedance. Cycles of 8 clocks at the converter's timing from PD release: storage through clock 3,
+* VBN comes from the bias cell, released from power-down at tpd, and the inputs see the DAC's top-plate
+* capacitance through a low source impedance. Cycles of 8 clocks at the converter's timing from PD release: storage through clock 3,
 * fb1, fb2 and fb3 open, then at 6T the input steps to the trial level and the latch strobes at
 * (6 + duty)T. Trials: -1 mV in cycles 0 to 3, +1 mV in cycle 4, -1 mV in cycle 5.
 
@@ -18,10 +18,10 @@ Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
 Rdvdd dvdd_s dvdd 1
 Cdvdd dvdd 0 100n
 
-* bias: the bias cell's diode unit, fed its current once PD is released
-Ibias avdd vbn pwl(0 0 {tpd} 0 {tpd+edge} {iunit})
-XMD vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-+ sa=0 sb=0 sd=0 mult=1 m=1
+* bias cell, loaded by the three tails as in the converter
+Vpd pd_s 0 pwl(0 0 {tramp} {dvdd} {tpd} {dvdd} {tpd+edge} 0)
+Rpd pd_s pd 50
+xbias avdd 0 pd vbn hodex_bias
 
 * inputs: 0.8 V while storing, the trial level from 6T to 8T; 5.6 pF of DAC top plate on each
 Vd dsig 0 pwl(0 0

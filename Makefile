@@ -25,15 +25,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 
 include logic/seq.mk
 
-# comparator core, drawn by Magic from the layout scripts
+# comparator core, drawn by Magic from the layout scripts, then Magic's antenna check on its GDS
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/hodex_comparator.mag
+ANTENNA_LOG := build/layout/antenna/antenna.log
 layout: $(LAYOUT)
 $(LAYOUT): $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/hodex_comparator.tcl > magic.log 2>&1
 	@! grep -i "error" build/layout/magic.log
 	@test -s $@ && test -s build/layout/hodex_comparator.gds
+	@mkdir -p build/layout/antenna
+	cd build/layout/antenna && $(MAGIC) ../../../layout/hodex_antenna.tcl > antenna.log 2>&1
+	@if ! grep -q "^antennacheck finished" $(ANTENNA_LOG) || grep -A4 "Antenna violation detected" $(ANTENNA_LOG); \
+	  then rm -f $@; echo "antenna check failed or did not run: see $(ANTENNA_LOG)"; exit 1; fi
 
 # its extraction, and the comparator benches at typical on it
 pex: netlists layout venv

@@ -249,6 +249,16 @@ r m1 0.25 33.55 1.695 33.85
 r m1 0.25 31.54 0.55 33.85
 v1 0.4 31.7
 
+# antenna diode D1 on FB between the buffers: the top cell's metal4 line to FB is 116 um long and ends
+# only on the buffer gates, 774 times their area against the kit's 400 (400 + 2200 per um2 of diode)
+r ndiode -0.225 34.375 0.225 35.275
+sq ndiodec 0 34.6 0.085
+sq li 0 34.6 0.165
+sq mcon 0 34.6 0.085
+v1 0 34.6
+v2 0 34.6
+r m3 -0.25 33.2 0.25 34.85
+
 # ports, schematic order, and the floating nets
 pin AVDD 1 inout power m1 -22 39.5 22 40.5
 pin AVSS 2 inout ground m1 -22 0 22 1.0

@@ -160,3 +160,13 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l71 sig_type=std_logic lab=FBB}
 C {lab_pin.sym} 1220 -130 0 1 {name=l72 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 1220 -70 0 1 {name=l73 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l74 sig_type=std_logic lab=AVSS}
+
+T {antenna diode: the top cell's metal4 FB line ends only on M12, M13} 1340 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1400 -160 0 0 {name=D1
+model=diode_pw2nd_05v5
+area=0.405
+perim=2.7
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -190 0 0 {name=l75 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1400 -130 0 0 {name=l76 sig_type=std_logic lab=AVSS}

@@ -11,6 +11,10 @@ ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) ab
                    r"no such command|Unable to open|^Undefined parameter|failed!|=\s*failed", re.I)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 INNER = re.compile(r"\bxdut\.x([1-4])\.(\w+)")
+# The kit's ngspice behaviour, which signoff's own runs take from its start-up file: without hsa a run by
+# hand reads the kit's models otherwise (VBN 0.859 V against 0.840 V at ss). ngspice reads the run
+# folder's .spiceinit ahead of the one in SPICE_USERINIT_DIR, so every deck run here gets this one.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SimulationError(Exception):
@@ -101,9 +105,11 @@ def run(body, corner, name, done, params=None, extra="", minutes=20):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(deck_text(ROOT / body, corner, params, extra, flat))
+    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(corner.folder))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                                timeout=60 * minutes)
+                                timeout=60 * minutes, env=environment)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck}: no end within {minutes} minutes") from error
     log.write_text(result.stdout + result.stderr)

@@ -130,3 +130,21 @@ def test_agree_reads_the_converter_raw_file(tmp_path):
     (tmp_path / "cut.raw").write_bytes(whole[: len(whole) // 2])
     with pytest.raises((RawFileError, CodeError)):
         sampled_codes(tmp_path / "cut.raw")
+
+
+def test_run_gives_the_deck_the_kits_behaviour(tmp_path, monkeypatch):
+    # another start-up file where signoff would keep its own; the run folder's own comes first
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    (elsewhere / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(elsewhere))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text(SCHEMATIC)
+    corner = blocks.Corner("tt_27C_1v80", 27.0, 1.8, folder / "header.spice", folder / "cells.spice", folder)
+    body = tmp_path / "body.sp"
+    body.write_text("Behaviour\nv1 a 0 1\nr1 a 0 1\n.control\nop\necho \"behaviour $ngbehavior\"\n"
+                    "echo \"threads = $num_threads\"\necho \"body_done = 1\"\n.endc\n.end\n")
+    assert blocks.run(body, corner, "body", "body_done")["threads"] == 1
+    assert "behaviour hsa" in (folder / "body.log").read_text()

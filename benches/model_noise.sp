@@ -1,9 +1,17 @@
-Hodex model fit: comparator noise and chain gain, in the sampling state and in the amplify state
-* The floating nodes of the amplify state (top plates, the stages' gates) have no DC path, so each is held
-* at its value from the model_dac run just before the first trial (the hold_* parameters) through rhold
-* without noise; in the sampling state the feedback switches and the top-plate switch hold them far harder
-* than that. The DAC code is 512 throughout; the held top plates' DC level does not depend on it.
-* Expects .param hold_topp hold_topn hold_g1p hold_g1n hold_g2p hold_g2n hold_g3p hold_g3n hold_vbn.
+Hodex model fit: comparator noise and chain gain, and the noise that each release leaves frozen
+* The sequencer opens fb1, fb2 and fb3 on successive half clocks, then top, then trk. What a loop's release
+* freezes on its storage capacitors is amplified by that stage and stored by the next stage, whose loop is
+* still closed, so only two frozen noises are left: stage 3's storage voltage as fb3 opens, with stages 1
+* and 2 already amplifying the top plates and their own noise, and the top plates' charge as top opens,
+* with the loops open. Each is taken from .noise in the state in which it opens; the comparator noise of each
+* decision is taken in the amplify state. The model adds the two frozen noises as independent, although half
+* a clock apart the top plates' noise in the first is partly the same as in the second, which errs high.
+* The floating nodes (top plates, the stages' gates) have no DC path, so each is held at its value from the
+* model_dac run just before the first trial (the hold_* parameters) through rhold without noise; where a
+* switch is on, it holds the node far harder than that. The DAC code is 512 throughout; the held top
+* plates' DC level does not depend on it.
+* Expects .param hold_topp hold_topn hold_g1p hold_g1n hold_g2p hold_g2n hold_g3p hold_g3n hold_vbn, and
+* wp9 .. wp0 wpdum, wn9 .. wn0 wndum, the P and N DACs' weights C_k/C_total from the model_dac run.
 
 .param fclk=32e6
 * 100 Mohm: leakage moves the held nodes by under 0.1 mV at every corner, and the holds' poles lie far
@@ -81,31 +89,25 @@ Rh_g3n h_g3n xdut.x3.gn {rhold} noisy=0
 Es3p s3p 0 xdut.x3.gp xdut.o2p 1
 Es3n s3n 0 xdut.x3.gn xdut.o2n 1
 
+* each top plate's charge over its total capacitance, the top-plate voltage that the conversion keeps once
+* top opens: V_top - sum c_k V_k over the bottom plates, which the DAC then drives to the references
+Bqp qp 0 v = v(topp) - {wp9}*v(xdacp.b_d9) - {wp8}*v(xdacp.b_d8) - {wp7}*v(xdacp.b_d7) - {wp6}*v(xdacp.b_d6)
++ - {wp5}*v(xdacp.b_d5) - {wp4}*v(xdacp.b_d4) - {wp3}*v(xdacp.b_d3) - {wp2}*v(xdacp.b_d2) - {wp1}*v(xdacp.b_d1)
++ - {wp0}*v(xdacp.b_d0) - {wpdum}*v(xdacp.b_dum)
+Bqn qn 0 v = v(topn) - {wn9}*v(xdacn.b_d9) - {wn8}*v(xdacn.b_d8) - {wn7}*v(xdacn.b_d7) - {wn6}*v(xdacn.b_d6)
++ - {wn5}*v(xdacn.b_d5) - {wn4}*v(xdacn.b_d4) - {wn3}*v(xdacn.b_d3) - {wn2}*v(xdacn.b_d2) - {wn1}*v(xdacn.b_d1)
++ - {wn0}*v(xdacn.b_d0) - {wndum}*v(xdacn.b_dum)
+
 * the bias cell's on state and the SR latch holding Q low
 .nodeset v(vbn)={hold_vbn} v(q)=0 v(qb)={vdd}
 
 .control
 set num_threads=1
+* dvdd as a control variable: once an analysis has run, $&dvdd reads node dvdd in that analysis's plot
+* (0 in the ac plot), not the parameter
+set logic_high = $&dvdd
 
-* sampling state: stage 3's storage voltage is frozen as fb3 opens
-alter vtrk dc = $&dvdd
-alter vtop dc = $&dvdd
-alter vfb1 dc = $&dvdd
-alter vfb2 dc = $&dvdd
-alter vfb3 dc = $&dvdd
-op
-let vbn_sample = v(vbn)
-echo "sample_vbn = $&vbn_sample"
-noise v(s3p, s3n) vh_topn dec 20 $&fband $&fmax
-let storage = onoise_total
-echo "storage_noise_v = $&storage"
-
-* amplify state at code 512
-alter vtrk dc = 0
-alter vtop dc = 0
-alter vfb1 dc = 0
-alter vfb2 dc = 0
-alter vfb3 dc = 0
+* amplify state at code 512: every loop open, top and trk low
 op
 let vbn_amp = v(vbn)
 let e_topp = v(topp) - hold_topp
@@ -129,8 +131,32 @@ ac lin 1 $&fgain $&fgain
 let dtop = v(topn) - v(topp)
 let gain_latch = abs((v(xdut.o3p) - v(xdut.o3n))/dtop)
 let gain_g3 = abs((v(xdut.x3.gp) - v(xdut.x3.gn))/dtop)
+let gain_o2 = abs((v(xdut.o2p) - v(xdut.o2n))/dtop)
 echo "chain_gain = $&gain_latch"
 echo "gate3_gain = $&gain_g3"
+echo "stage12_gain = $&gain_o2"
+alter vh_topn acmag = 0
+alter vh_topp acmag = 0
+
+* fb3 opens: stages 1 and 2 amplify, stage 3's loop and the top-plate switches are still closed
+alter vtrk dc = $logic_high
+alter vtop dc = $logic_high
+alter vfb3 dc = $logic_high
+op
+let vbn_sample = v(vbn)
+echo "sample_vbn = $&vbn_sample"
+noise v(s3p, s3n) vh_topn dec 20 $&fband $&fmax
+let storage = onoise_total
+echo "storage_noise_v = $&storage"
+
+* top opens: every loop open, the top-plate switches and the bottom plates' switches on
+alter vfb3 dc = 0
+op
+let vbn_top = v(vbn)
+echo "top_vbn = $&vbn_top"
+noise v(qn, qp) vh_topn dec 20 $&fband $&fmax
+let top_noise = onoise_total
+echo "top_noise_v = $&top_noise"
 echo "model_noise_done = 1"
 .endc
 .end

@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from hodex import blocks
-from hodex.model import BITS, DUMMY, Converter, Dac
+from hodex.model import BITS, DUMMY, Converter, Dac, ktc_noise
 from hodex.raw import RawFileError, read_traces
 
 # P code and P dummy in each half window of model_dac.sp; window 0 is the rest at code 512 before t1.
@@ -149,15 +149,23 @@ def run_dac(corner):
     return found, levels, rest
 
 
-def run_noise(corner, rest):
+def weight_params(p, n):
+    """The DAC weights as model_noise.sp names them: wp9 .. wp0, wpdum and wn9 .. wndum."""
+    names = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["dum"]
+    return {f"w{side}{name}": float(weight) for side, dac in (("p", p), ("n", n))
+            for name, weight in zip(names, dac.weights)}
+
+
+def run_noise(corner, rest, p, n):
     params = {name: value for name, value in rest.items() if name.startswith("hold_")}
+    params |= weight_params(p, n)
     found = blocks.run("benches/model_noise.sp", corner, "model_noise", "model_noise_done", params=params)
-    blocks.need(found, ["storage_noise_v", "latch_in_noise_v", "chain_gain", "gate3_gain", "sample_vbn",
-                        "amplify_vbn", "held_topp_error", "held_topn_error", "held_g1_error", "held_g3p_error"],
-                "model_noise")
-    # Both operating points must be the transient's bias, not the bias cell's zero-current state; 20 mV, as
+    blocks.need(found, ["storage_noise_v", "top_noise_v", "latch_in_noise_v", "chain_gain", "gate3_gain",
+                        "stage12_gain", "sample_vbn", "top_vbn", "amplify_vbn", "held_topp_error",
+                        "held_topn_error", "held_g1_error", "held_g3p_error"], "model_noise")
+    # Every operating point must be the transient's bias, not the bias cell's zero-current state; 20 mV, as
     # the release edges move VBN by about 6 mV in the transient. The holds must hold the amplify state.
-    for name in ("sample_vbn", "amplify_vbn"):
+    for name in ("sample_vbn", "top_vbn", "amplify_vbn"):
         if abs(found[name] - rest["hold_vbn"]) > 20e-3:
             raise blocks.SimulationError(f"model_noise: {name} {found[name]:.4f} V against the transient's "
                                          f"{rest['hold_vbn']:.4f} V")
@@ -167,7 +175,7 @@ def run_noise(corner, rest):
     if abs(found["held_g1_error"]) > 20e-6:
         raise blocks.SimulationError(f"model_noise: stage 1's gates {found['held_g1_error']:.3g} V off their "
                                      "difference in the transient")
-    if found["chain_gain"] <= 1 or found["gate3_gain"] <= 1:
+    if min(found["chain_gain"], found["gate3_gain"], found["stage12_gain"]) <= 1:
         raise blocks.SimulationError("model_noise: the comparator shows no gain")
     return found
 
@@ -175,15 +183,21 @@ def run_noise(corner, rest):
 def fit(corner):
     """The model at this corner, with the kit's mismatch sigmas of the DAC and the fitted figures."""
     found, levels, rest = run_dac(corner)
-    noise = run_noise(corner, rest)
-
     reference = float(np.mean(levels["vrefp"] - levels["vrefn"]))
     vrefp, vrefn = float(np.mean(levels["vrefp"])), float(np.mean(levels["vrefn"]))
     p = Dac(dac_weights(levels["topp"], reference, +1), top_capacitance(levels["topp"], found["charge_c"]))
     n = Dac(dac_weights(levels["topn"], reference, -1), top_capacitance(levels["topn"], found["charge_c"]))
+    noise = run_noise(corner, rest, p, n)
+
+    # Each noise at the comparator's input: the latch input's by the whole chain, and stage 3's storage
+    # voltage by the gain of stages 1 and 2 ahead of it, since its frozen charge moves stage 3's gate by
+    # that voltage times the same divider that the signal from O2 sees. The kit's switch transistors make
+    # less than 4kT/R at zero drain voltage (one switch and its capacitor give 0.89 sqrt(kT/C) at ss), so
+    # the top plates keep at least sqrt(kT/C_total) each.
     gain = noise["chain_gain"]
+    ktc = float(np.hypot(ktc_noise(p, corner.temp), ktc_noise(n, corner.temp)))
     model = Converter(p, n, vrefp, vrefn, rest["vcm"], 0.0, noise["latch_in_noise_v"] / gain,
-                      noise["storage_noise_v"] / noise["gate3_gain"], corner.temp)
+                      noise["storage_noise_v"] / noise["stage12_gain"], max(noise["top_noise_v"], ktc))
 
     # offset: the sampled 0 V with the top-plate switches' injection, where the latch input would cross zero
     offset = -rest["latch_in"] / gain
@@ -199,8 +213,11 @@ def fit(corner):
         "chain_gain": (gain, "", "top plates to the latch input, at 10 MHz"),
         "offset_uv": (1e6 * to_input(offset), "uV", "residual offset at the corner, no mismatch"),
         "cmp_noise_uv": (1e6 * to_input(model.comparator_noise), "uV", "estimate from .noise, each decision"),
-        "storage_noise_uv": (1e6 * to_input(model.storage_noise), "uV", "estimate from .noise, stage 3's storage"),
-        "dac_ktc_uv": (1e6 * to_input(np.hypot(model.ktc_noise(p), model.ktc_noise(n))), "uV", "kT/C of both DACs"),
+        "storage_noise_uv": (1e6 * to_input(model.storage_noise), "uV",
+                             "estimate from .noise, stage 3's storage as fb3 opens"),
+        "top_noise_uv": (1e6 * to_input(noise["top_noise_v"]), "uV",
+                         "estimate from .noise, the top plates' charge as top opens"),
+        "dac_ktc_uv": (1e6 * to_input(ktc), "uV", "kT/C of both DACs; the model takes the larger of the two"),
         "mim_mismatch_pct_um": (100 * found["mim_mismatch"], "% um", "the kit's MIM coefficient at this corner"),
     }
     return Fit(model, sigma, figures)

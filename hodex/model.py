@@ -2,17 +2,18 @@
 
 Each top plate holds the charge that it sampled at VCM against its input, so in a trial it sits at
 
-    V_top = VCM + sum_k c_k (V_k - V_in) + n_kTC,      c_k = C_k / C_total
+    V_top = VCM + sum_k c_k (V_k - V_in),      c_k = C_k / C_total
 
-with V_k the bottom plate of capacitor k (VREFP or VREFN), C_total everything on the top plate and n_kTC
-the noise that the top-plate switch leaves, sqrt(kT/C_total). The P DAC takes the trial code and keeps its
-dummy unit on VREFN; the N DAC takes the complement and keeps its dummy on VREFP. The comparator keeps the
-bit when
+with V_k the bottom plate of capacitor k (VREFP or VREFN) and C_total everything on the top plate. The P
+DAC takes the trial code and keeps its dummy unit on VREFN; the N DAC takes the complement and keeps its
+dummy on VREFP. The comparator keeps the bit when
 
-    V_top,N - V_top,P > V_os + n_storage + n_comparator
+    V_top,N - V_top,P + n_top > V_os + n_storage + n_comparator
 
-where n_storage is stage 3's storage noise, frozen once a sample, and n_comparator is drawn anew for every
-decision. Both noise figures are estimates from .noise, referred to the comparator's input.
+where n_top is the noise that the top plates' charge keeps from the release of the top-plate switches
+(at least sqrt(kT/C_total) of each plate), n_storage the noise that stage 3's storage capacitors keep from
+the release of its loop, both frozen once a sample, and n_comparator is drawn anew for every decision. The
+three noise figures are estimates from .noise, referred to the comparator's input.
 """
 from dataclasses import dataclass, replace
 
@@ -46,26 +47,27 @@ class Converter:
     offset: float  # V at the comparator's input (TOPN - TOPP)
     comparator_noise: float  # V rms a decision, estimate from .noise
     storage_noise: float  # V rms a sample, estimate from .noise
-    temperature: float  # C
+    top_noise: float  # V rms a sample, TOPN - TOPP, estimate from .noise
 
     @property
     def lsb(self):
         return 2 * (self.vrefp - self.vrefn) / 2**BITS
-
-    def ktc_noise(self, dac):
-        """V rms that the top-plate switch leaves on one top plate."""
-        return float(np.sqrt(BOLTZMANN * (self.temperature + 273.15) / dac.c_total))
 
     def input_referred(self, volts):
         """A voltage at the comparator's input, referred to VINP - VINN."""
         return volts / (0.5 * (self.p.alpha + self.n.alpha))
 
 
-def ideal(vrefp=1.3, vrefn=0.3, alpha=0.95, c_total=5.8e-12, temperature=27.0):
+def ktc_noise(dac, temperature):
+    """sqrt(kT/C_total) of one top plate at a temperature in C: what a resistive switch leaves on it."""
+    return float(np.sqrt(BOLTZMANN * (temperature + 273.15) / dac.c_total))
+
+
+def ideal(vrefp=1.3, vrefn=0.3, alpha=0.95, c_total=5.8e-12):
     """Exactly binary DACs with a parasitic share 1 - alpha, no offset and no noise."""
     units = np.array([2**bit for bit in range(BITS - 1, -1, -1)] + [1], dtype=float)
     dac = Dac(alpha * units / units.sum(), c_total)
-    return Converter(dac, dac, vrefp, vrefn, 0.5 * (vrefp + vrefn), 0.0, 0.0, 0.0, temperature)
+    return Converter(dac, dac, vrefp, vrefn, 0.5 * (vrefp + vrefn), 0.0, 0.0, 0.0, 0.0)
 
 
 def bottom_plates(codes):
@@ -89,10 +91,9 @@ def convert(model, vinp, vinn, rng=None, noise=True):
         raise ValueError("a noisy conversion needs a seeded rng")
 
     # sampled once a conversion
-    sample_p = sample_n = frozen = np.zeros(count)
+    sampled = frozen = np.zeros(count)
     if noise:
-        sample_p = rng.normal(0.0, model.ktc_noise(model.p), count)
-        sample_n = rng.normal(0.0, model.ktc_noise(model.n), count)
+        sampled = rng.normal(0.0, model.top_noise, count)
         frozen = rng.normal(0.0, model.storage_noise, count)
 
     ones, zeros = np.ones((count, 1)), np.zeros((count, 1))
@@ -100,9 +101,9 @@ def convert(model, vinp, vinn, rng=None, noise=True):
     for bit in range(BITS - 1, -1, -1):
         trial = codes | (1 << bit)
         bits = bottom_plates(trial)
-        top_p = top_plate(model, model.p, np.hstack([bits, zeros]), vinp) + sample_p
-        top_n = top_plate(model, model.n, np.hstack([1 - bits, ones]), vinn) + sample_n
-        decision = top_n - top_p - model.offset + frozen
+        top_p = top_plate(model, model.p, np.hstack([bits, zeros]), vinp)
+        top_n = top_plate(model, model.n, np.hstack([1 - bits, ones]), vinn)
+        decision = top_n - top_p + sampled - model.offset + frozen
         if noise:
             decision = decision + rng.normal(0.0, model.comparator_noise, count)
         codes = np.where(decision > 0, trial, codes)

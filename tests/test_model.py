@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from hodex.codes import ideal_code
-from hodex.model import BOLTZMANN, Dac, convert, draw, ideal, mismatch_sigma, sine_inputs, with_mismatch
+from hodex.model import (BOLTZMANN, Dac, convert, draw, ideal, ktc_noise, mismatch_sigma, sine_inputs,
+                          with_mismatch)
 from hodex.sndr import spectrum
 
 # the eight DC inputs, +0.250 V moved off its exact code transition
@@ -58,13 +59,16 @@ def test_one_mistyped_bit_costs_sndr():
     assert sine_sndr(slipped, noise=False) < 50
 
 
+def test_ktc_of_one_top_plate():
+    c_total = 4 * BOLTZMANN * 300.15 / LSB**2
+    assert ktc_noise(ideal(c_total=c_total).p, 27.0) == pytest.approx(LSB / 2, rel=1e-9)
+    assert ktc_noise(ideal(c_total=c_total).p, -40.0) == pytest.approx(LSB / 2 * np.sqrt(233.15 / 300.15))
+
+
 def test_sampled_noise_of_known_power():
-    # kT/C of each top plate at LSB/2 gives LSB/sqrt(2) rms differential; with quantisation,
+    # LSB/sqrt(2) rms on the top plates' difference; with quantisation,
     # 10 log10(1/12 + 1/2) - 10 log10(1/12) = 8.45 dB below the ideal 60.95 dB
-    temperature = 27.0
-    c_total = 4 * BOLTZMANN * (temperature + 273.15) / LSB**2
-    model = ideal(alpha=1.0, c_total=c_total, temperature=temperature)
-    assert model.ktc_noise(model.p) == pytest.approx(LSB / 2, rel=1e-9)
+    model = replace(ideal(alpha=1.0, c_total=1.0), top_noise=LSB / np.sqrt(2))
     assert sine_sndr(model) == pytest.approx(60.95 - 8.45, abs=0.3)
 
 
@@ -89,7 +93,7 @@ def test_comparator_noise_on_every_decision():
 
 
 def test_noise_off_is_a_switch_of_the_call():
-    model = replace(ideal(c_total=1e-15), comparator_noise=5 * LSB, storage_noise=5 * LSB)
+    model = replace(ideal(c_total=1e-15), comparator_noise=5 * LSB, storage_noise=5 * LSB, top_noise=5 * LSB)
     assert list(codes_of(model, INPUTS)) == [ideal_code(v) for v in INPUTS]
     with pytest.raises(ValueError):
         convert(model, [0.8], [0.8])
@@ -113,3 +117,4 @@ def test_mismatch_keeps_the_parasitic_and_repeats_with_its_seed():
     assert not np.array_equal(same.p.weights, same.n.weights)
     unchanged = with_mismatch(model.p, np.zeros(11), np.random.default_rng(5))
     assert np.allclose(unchanged.weights, model.p.weights)
+

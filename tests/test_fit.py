@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from hodex import blocks, fit
-from hodex.model import BITS, DUMMY
+from hodex.model import BITS, BOLTZMANN, DUMMY
 
 CASES = Path(__file__).parent / "cases"
 UNIT = 4e-15
@@ -169,3 +169,100 @@ def test_carry_dnl():
     assert fit.carry_dnl(Dac(true_units() / 1100, 1e-12)) == pytest.approx(0.0, abs=1e-9)
     assert fit.carry_dnl(Dac(true_units((6, 46)) / 1100, 1e-12)) == pytest.approx(18.0)
     assert fit.carry_dnl(Dac(true_units((9, 513)) / 1100, 1e-12)) == pytest.approx(1.0)
+
+
+# the fit with its two block runs stubbed: a P DAC with D7 at 120 units, an exact N DAC, and comparator
+# figures of known value, at ss
+CHARGE = 20e-15
+REST = {"hold_topp": 0.7991, "hold_topn": 0.7993, "hold_g1p": 1.101, "hold_g1n": 1.102, "hold_g2p": 1.103,
+        "hold_g2n": 1.104, "hold_g3p": 1.105, "hold_g3n": 1.106, "hold_vbn": 0.840, "latch_in": 3.3e-3,
+        "vcm": 0.8004}
+DAC_RUN = FOUND | {"charge_c": CHARGE, "mim_mismatch": 0.0047, "mim_edge_um": 0.15, "model_dac_done": 1}
+NOISE_RUN = {"storage_noise_v": 3.0e-3, "top_noise_v": 20e-6, "latch_in_noise_v": 25.2e-3, "chain_gain": 168.0,
+             "gate3_gain": 27.0, "stage12_gain": 30.0, "sample_vbn": 0.845, "top_vbn": 0.846, "amplify_vbn": 0.844,
+             "held_topp_error": 2e-6, "held_topn_error": 2e-6, "held_g1_error": -2e-8, "held_g3p_error": -1e-4,
+             "model_noise_done": 1}
+
+
+def c_total(units):
+    return np.sum(units) * UNIT + 250e-15 * (1 + 0.2 * VCM)
+
+
+def charged_levels(units, sign):
+    levels = top_levels(units, sign)
+    levels[22] += CHARGE / c_total(units)
+    return levels
+
+
+@pytest.fixture
+def stubbed(monkeypatch, tmp_path):
+    """fit.fit on known block figures, the noise run's own replaced (None drops one); gives the result and
+    the noise run's params."""
+    def fitted(**noise):
+        seen = {}
+
+        def run(body, corner, name, done, params=None, extra=""):
+            seen[name] = params
+            figures = DAC_RUN if name == "model_dac" else NOISE_RUN | noise
+            return {key: value for key, value in figures.items() if value is not None}
+
+        levels = {"topp": charged_levels(true_units((7, 120)), +1), "topn": charged_levels(true_units(), -1),
+                  "vrefp": np.full(len(fit.SCHEDULE), VREFP), "vrefn": np.full(len(fit.SCHEDULE), VREFN)}
+        monkeypatch.setattr(blocks, "run", run)
+        monkeypatch.setattr(fit, "dac_levels", lambda raw, found: (levels, dict(REST)))
+        corner = blocks.Corner("ss_n40C_1v62", -40.0, 1.62, tmp_path / "header.spice", CASES / "cdac_mim.spice",
+                               tmp_path)
+        return fit.fit(corner), seen["model_noise"]
+    return fitted
+
+
+def test_fit_known_answer(stubbed):
+    result, params = stubbed()
+    model = result.model
+    p_units, n_units = true_units((7, 120)), true_units()
+    assert model.p.weights == pytest.approx(p_units * UNIT / c_total(p_units), rel=2e-4)
+    assert model.n.weights == pytest.approx(n_units * UNIT / c_total(n_units), rel=2e-4)
+    assert model.p.c_total == pytest.approx(c_total(p_units), rel=1e-3)
+    assert model.n.c_total == pytest.approx(c_total(n_units), rel=1e-3)
+    assert (model.vrefp, model.vrefn, model.vcm) == pytest.approx((VREFP, VREFN, 0.8004))
+    assert model.offset == pytest.approx(-3.3e-3 / 168.0)
+    # the latch input's noise by the chain, stage 3's storage by stages 1 and 2
+    assert model.comparator_noise == pytest.approx(25.2e-3 / 168.0)
+    assert model.storage_noise == pytest.approx(3.0e-3 / 30.0)
+    # 20 uV from .noise lies under kT/C of both plates at -40 C, which the model keeps
+    ktc = np.sqrt(BOLTZMANN * 233.15 * (1 / c_total(p_units) + 1 / c_total(n_units)))
+    assert model.top_noise == pytest.approx(ktc, rel=1e-9)
+    assert result.sigma == pytest.approx(0.0047 / (1.65 * np.sqrt(p_units)), rel=1e-12)
+
+    # the noise run gets the DAC run's holds and weights
+    assert {name: params[name] for name in REST if name.startswith("hold_")} == \
+        {name: value for name, value in REST.items() if name.startswith("hold_")}
+    assert params["wp7"] == pytest.approx(model.p.weights[2]) and params["wpdum"] == model.p.weights[DUMMY]
+    assert params["wn9"] == model.n.weights[0] and params["wn0"] == model.n.weights[9]
+    assert len([name for name in params if name.startswith("w")]) == 2 * (BITS + 1)
+
+    alpha = 0.5 * (model.p.alpha + model.n.alpha)
+    figures = {name: value for name, (value, _, _) in result.figures.items()}
+    assert figures["cmp_noise_uv"] == pytest.approx(1e6 * 25.2e-3 / 168.0 / alpha)
+    assert figures["storage_noise_uv"] == pytest.approx(1e6 * 3.0e-3 / 30.0 / alpha)
+    assert figures["top_noise_uv"] == pytest.approx(20.0 / alpha)
+    assert figures["dac_ktc_uv"] == pytest.approx(1e6 * ktc / alpha)
+    assert figures["chain_gain"] == 168.0
+    assert figures["dac_dnl_lsb"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_fit_keeps_the_larger_top_plate_noise(stubbed):
+    result, _ = stubbed(top_noise_v=45e-6)
+    assert result.model.top_noise == 45e-6
+
+
+@pytest.mark.parametrize("figure, value", [("sample_vbn", 0.870), ("top_vbn", 0.815), ("amplify_vbn", 0.0),
+                                           ("held_g3p_error", 3e-3), ("stage12_gain", 0.9)])
+def test_fit_refuses_a_noise_run_off_its_state(stubbed, figure, value):
+    with pytest.raises(blocks.SimulationError, match="model_noise"):
+        stubbed(**{figure: value})
+
+
+def test_fit_refuses_a_noise_run_without_a_figure(stubbed):
+    with pytest.raises(blocks.SimulationError, match="top_noise_v"):
+        stubbed(top_noise_v=None)

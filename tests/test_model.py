@@ -118,3 +118,17 @@ def test_mismatch_keeps_the_parasitic_and_repeats_with_its_seed():
     unchanged = with_mismatch(model.p, np.zeros(11), np.random.default_rng(5))
     assert np.allclose(unchanged.weights, model.p.weights)
 
+
+def test_mismatch_draw_spreads_each_capacitor_by_its_own_sigma():
+    # each capacitor's absolute value, weight times C_total, moves by its own relative sigma, independently
+    # of the others and of the other DAC
+    model = ideal(alpha=0.95, c_total=5.8e-12)
+    sigma = mismatch_sigma(0.0047, 1.65, 1.65, np.array([512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1]))
+    draws = [draw(model, sigma, seed) for seed in range(1, 2001)]
+    relative = {side: np.array([getattr(drawn, side).weights * getattr(drawn, side).c_total for drawn in draws])
+                / (model.p.weights * model.p.c_total) - 1 for side in "pn"}
+    for side in "pn":
+        assert np.std(relative[side], axis=0) == pytest.approx(sigma, rel=0.1)
+        assert np.all(np.abs(np.mean(relative[side], axis=0)) < 4 * sigma / np.sqrt(2000))
+    assert abs(np.corrcoef(relative["p"][:, 0], relative["n"][:, 0])[0, 1]) < 0.1
+    assert abs(np.corrcoef(relative["p"][:, 0], relative["p"][:, 10])[0, 1]) < 0.1

@@ -180,6 +180,7 @@ while going > 0
       end
     end
     if phase > 0
+      * an idle B cycle at its trip point, then the three measured cycles
       let vd = trip_b
       if j = jp
         let vd = trip_a + 250u
@@ -191,141 +192,141 @@ while going > 0
         let vd = trip_a - 250u
       end
     else
-    if j < nwarm
-      let vd = vprobe*(1 - 2*h)
-    else
-      if hdone > 0
-        let vd = (lo[h] + hi[h])/2
+      if j < nwarm
+        let vd = vprobe*(1 - 2*h)
       else
-        * the latch threshold aimed at: 0 where the decisions allow it, else a step beyond the
-        * nearest bound
-        let oklo = vlo gt -big/2
-        let okhi = vhi lt big/2
-        let vt = 0
-        if oklo & okhi
-          let vt = (vlo + vhi)/2
+        if hdone > 0
+          let vd = (lo[h] + hi[h])/2
         else
-          if oklo
-            let vt = vlo + gain*s
-            if vt lt 0
-              let vt = 0
-            end
-          end
-          if okhi
-            let vt = vhi - gain*s
-            if vt gt 0
-              let vt = 0
-            end
-          end
-        end
-        * search h's trip point predicted from its last trial, for vt and for each bound
-        let tlh = tl[h]
-        let rlh = rl[h]
-        let tp = tlh + (vt - rlh)/gain
-        if hasanc[h] = 0
-          * its first measured trial sets its grid
-          let vd = tp
-          if vd > vr
-            let vd = vr
-          end
-          if vd < -vr
-            let vd = -vr
-          end
-          let anc[h] = vd
-          let hasanc[h] = 1
-        else
-          * in steps from the anchor: the predicted interval within the own bracket
-          let a = anc[h]
-          let kl = -big
-          let ku = big
-          if haslo[h] > 0
-            let kl = (lo[h] - a)/s
-          end
-          if hashi[h] > 0
-            let ku = (hi[h] - a)/s
-          end
-          let k = floor((tp - a)/s + 0.5)
-          if ntr[h] >= npred
-            * the prediction has had its trials: halve the own bracket, +-vrange where open
-            let kl2 = kl
-            let ku2 = ku
-            if haslo[h] = 0
-              let kl2 = (-vr - s - a)/s
-            end
-            if hashi[h] = 0
-              let ku2 = (vr + s - a)/s
-            end
-            let k = floor((kl2 + ku2)/2 + 0.5)
+          * the latch threshold aimed at: 0 where the decisions allow it, else a step beyond the
+          * nearest bound
+          let oklo = vlo gt -big/2
+          let okhi = vhi lt big/2
+          let vt = 0
+          if oklo & okhi
+            let vt = (vlo + vhi)/2
           else
-            if oklo & okhi
-              let ql = (tlh + (vlo - rlh)/gain - a)/s
-              let qu = (tlh + (vhi - rlh)/gain - a)/s
-              if kl > ql
-                let ql = kl
+            if oklo
+              let vt = vlo + gain*s
+              if vt lt 0
+                let vt = 0
               end
-              if ku < qu
-                let qu = ku
+            end
+            if okhi
+              let vt = vhi - gain*s
+              if vt gt 0
+                let vt = 0
               end
-              if ql >= qu
-                let ql = kl
-                let qu = ku
+            end
+          end
+          * search h's trip point predicted from its last trial, for vt and for each bound
+          let tlh = tl[h]
+          let rlh = rl[h]
+          let tp = tlh + (vt - rlh)/gain
+          if hasanc[h] = 0
+            * its first measured trial sets its grid
+            let vd = tp
+            if vd > vr
+              let vd = vr
+            end
+            if vd < -vr
+              let vd = -vr
+            end
+            let anc[h] = vd
+            let hasanc[h] = 1
+          else
+            * in steps from the anchor: the predicted interval within the own bracket
+            let a = anc[h]
+            let kl = -big
+            let ku = big
+            if haslo[h] > 0
+              let kl = (lo[h] - a)/s
+            end
+            if hashi[h] > 0
+              let ku = (hi[h] - a)/s
+            end
+            let k = floor((tp - a)/s + 0.5)
+            if ntr[h] >= npred
+              * the prediction has had its trials: halve the own bracket, +-vrange where open
+              let kl2 = kl
+              let ku2 = ku
+              if haslo[h] = 0
+                let kl2 = (-vr - s - a)/s
               end
-              if (ql gt -big/2) & (qu lt big/2)
-                let m = floor(ql + 0.15)
-                if ceil(qu - 0.15) - m <= 1
-                  * predicted within one step: test the end not yet decided
-                  let k = m + 1
-                  if (haslo[h] > 0) & (abs(kl - m) < 0.01)
+              if hashi[h] = 0
+                let ku2 = (vr + s - a)/s
+              end
+              let k = floor((kl2 + ku2)/2 + 0.5)
+            else
+              if oklo & okhi
+                let ql = (tlh + (vlo - rlh)/gain - a)/s
+                let qu = (tlh + (vhi - rlh)/gain - a)/s
+                if kl > ql
+                  let ql = kl
+                end
+                if ku < qu
+                  let qu = ku
+                end
+                if ql >= qu
+                  let ql = kl
+                  let qu = ku
+                end
+                if (ql gt -big/2) & (qu lt big/2)
+                  let m = floor(ql + 0.15)
+                  if ceil(qu - 0.15) - m <= 1
+                    * predicted within one step: test the end not yet decided
                     let k = m + 1
-                  else
-                    if (hashi[h] > 0) & (abs(ku - m - 1) < 0.01)
-                      let k = m
+                    if (haslo[h] > 0) & (abs(kl - m) < 0.01)
+                      let k = m + 1
                     else
-                      if (ql + qu)/2 - m > 0.5
+                      if (hashi[h] > 0) & (abs(ku - m - 1) < 0.01)
                         let k = m
+                      else
+                        if (ql + qu)/2 - m > 0.5
+                          let k = m
+                        end
                       end
                     end
+                  else
+                    let k = floor((ql + qu)/2 + 0.5)
                   end
-                else
-                  let k = floor((ql + qu)/2 + 0.5)
                 end
-              end
-              let nexp[h] = 0
-            else
-              * one bound only: the grid point beyond the prediction, and at least 1, 2, 4 ...
-              * steps beyond the own bracket end while the threshold stays bounded on one side
-              let kx = 2^nexp[h]
-              let nexp[h] = nexp[h] + 1
-              if oklo
-                let k = ceil((tp - a)/s - 0.15)
-                if (haslo[h] > 0) & (k < kl + kx)
-                  let k = kl + kx
+                let nexp[h] = 0
+              else
+                * one bound only: the grid point beyond the prediction, and at least 1, 2, 4 ...
+                * steps beyond the own bracket end while the threshold stays bounded on one side
+                let kx = 2^nexp[h]
+                let nexp[h] = nexp[h] + 1
+                if oklo
+                  let k = ceil((tp - a)/s - 0.15)
+                  if (haslo[h] > 0) & (k < kl + kx)
+                    let k = kl + kx
+                  end
                 end
-              end
-              if okhi
-                let k = floor((tp - a)/s + 0.15)
-                if (hashi[h] > 0) & (k > ku - kx)
-                  let k = ku - kx
+                if okhi
+                  let k = floor((tp - a)/s + 0.15)
+                  if (hashi[h] > 0) & (k > ku - kx)
+                    let k = ku - kx
+                  end
                 end
               end
             end
-          end
-          if (haslo[h] > 0) & (k < kl + 0.5)
-            let k = kl + 1
-          end
-          if (hashi[h] > 0) & (k > ku - 0.5)
-            let k = ku - 1
-          end
-          let vd = a + k*s
-          if vd > vr
-            let vd = vr
-          end
-          if vd < -vr
-            let vd = -vr
+            if (haslo[h] > 0) & (k < kl + 0.5)
+              let k = kl + 1
+            end
+            if (hashi[h] > 0) & (k > ku - 0.5)
+              let k = ku - 1
+            end
+            let vd = a + k*s
+            if vd > vr
+              let vd = vr
+            end
+            if vd < -vr
+              let vd = -vr
+            end
           end
         end
       end
-    end
     end
     let vhalf = vd/2
     let vmhalf = -vd/2

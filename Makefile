@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 XSCHEM_CELLS := hodex_bias hodex_vcm hodex_cdac hodex_comparator
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout pex typ corners mc model sndr check test venv clean crossings plots
+.PHONY: all netlists layout pex typ corners mc model sndr check test venv clean crossings plots drive
 all: netlists seq layout
 
 netlists: $(XSCHEM_NETLISTS)
@@ -107,6 +107,13 @@ build/crossings/%.rc: | all venv
 	case $$bench in convert) at="$(BASE)";; offset) at="--samples 0";; *) at="";; esac; \
 	signoff sim -j 1 $(XCONFIG) $$bench --corner $$corner $$at --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; echo $$? > $@
+
+# the sample after a full-scale input step at ss against the source impedance, outside CI
+DRIVE_RS := 50 600 800 1000 2000 3000
+drive: all venv
+	rm -rf build/drive
+	for rs in $(DRIVE_RS); do \
+	  signoff sim sweeps/hodex.toml drive --corner ss_n40C_1v62 --at rs=$$rs --out build/drive/rs$$rs || exit 1; done
 
 # the datasheet's plots from a signoff build folder; PLOTS picks some of spectrum codes offset wake
 RUN ?= build/signoff/hodex

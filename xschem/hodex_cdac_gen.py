@@ -10,7 +10,7 @@ UNIT = 1.5  # um, square cap_mim_m3_1 unit
 # MSB switch widths; every other bit scales with its weight down to the minimum
 WP_REF = 48.0  # pfet to VREFP: about 220 ohm at ss, -40 C, so the MSB settles in 10 ns at cap high
 WN_REF = 10.0  # nfet to VREFN: about 125 ohm there
-W_TG = 10.0  # low-Vt transmission gate to VIN: about 1 kohm at 0.8 V at ss
+W_TG = 10.0  # low-Vt transmission gate to VIN: 0.96 kohm at 0.8 V, 2.2 kohm at worst (0.9 V) at ss, -40 C, 1.62 V
 W_MIN = 0.42
 L_P = 0.2  # logic pfets: at L=0.15 an off pfet leaks 50 nA/um at ff, 85 C, at 0.2 under 0.2 nA/um
 L_REF = 0.18  # VREFP switch: its gate sits at VREFP when off, so it leaks 8 nA/um at L=0.15
@@ -115,9 +115,9 @@ def top_switch():
     inverter("MTOP1", x0, y0, "TOPEN", "TOPB", note="input buffer")
     inverter("MTOP2", x0 + 300, y0, "TOPB", "TOPI", 0.84, 1.68)
     fet("n", "MTN", x0 + 600, y0, "TOP", "TOPI", "VCM", "AVSS", 6, 0.15,
-        "low Vt: about 2 kohm at 0.8 V at ss, where a standard nfet is off", model="nfet_01v8_lvt")
+        "low Vt: 3.1 kohm at 0.8 V at ss, -40 C, 1.62 V, where a standard nfet is off", model="nfet_01v8_lvt")
     fet("p", "MTP", x0 + 600, y0 + 200, "TOP", "TOPB", "VCM", "AVDD", 6, 0.35,
-        "low Vt, minimum L 0.35: 4 kohm at ss; with MTN, 9 ns with the whole array", model="pfet_01v8_lvt")
+        "low Vt, minimum L 0.35: 11 kohm at 0.8 V at ss; 2.4 kohm with MTN", model="pfet_01v8_lvt")
     capacitor("CTOP", x0 + 1200, y0, "TOP", "AVSS", "200f",
               "estimated wire load: top plates and route, alpha_top 0.95 with the comparator")
 

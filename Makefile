@@ -49,12 +49,11 @@ build/venv/.done: pyproject.toml
 	build/venv/bin/pip install -q -e '.[test,plot]'
 	touch $@
 
-# eight DC inputs at typical with their codes, then the wake-up run
+# eight DC inputs at typical with their codes and the model's, then the wake-up run
 BASE := --at duty=0.5 --at fclk=32e6
 typ: all venv
 	rm -rf build/typ
 	$(SIM) convert --corner tt_27C_1v80 $(BASE) --out build/typ/convert
-	python3 -m hodex.post convert build/typ/convert/spec/convert/*/convert.raw
 	$(SIM) wake --corner tt_27C_1v80 --out build/typ/wake
 
 # every transistor bench at every corner

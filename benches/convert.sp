@@ -1,5 +1,5 @@
 * hodex convert: eight DC inputs back to back
-.param fclk=32e6 duty=0.5
+* fclk and duty come from the convert bench (hodex/convert_bench.py)
 .param trel=0.5u tconv={16/fclk}
 
 .include netlist/hodex_adc.spice
@@ -57,6 +57,7 @@ cld done 0 10f
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(xadc.top) v(sinp) v(sinn) v(pd) v(dvdd) v(avdd) v(refp) v(refn) i(vmavdd) i(vmrefp) i(vmrefn)
++ v(xadc.topp) v(xadc.topn) v(xadc.xcmp.x1.gp) v(xadc.xcmp.x1.gn)
 run
 
 * power over seven whole conversions, between DONE pulses
@@ -71,6 +72,12 @@ echo "p_active_mw = $&p_active_mw"
 let top = v(xadc.top)
 let vinp = v(sinp)
 let vinn = v(sinn)
+let topp = v(xadc.topp)
+let topn = v(xadc.topn)
+let gp = v(xadc.xcmp.x1.gp)
+let gn = v(xadc.xcmp.x1.gn)
 write convert.raw done top vinp vinn dvdd pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ avdd topp topn gp gn
+echo "convert_done = 1"
 .endc
 .end

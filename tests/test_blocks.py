@@ -1,16 +1,10 @@
-"""The model benches' ngspice runs: logs with errors or cut short, decks, netlists, the agreement figure."""
-import shutil
-import subprocess
+"""The model benches' ngspice runs: logs with errors or cut short, decks, netlists."""
 from pathlib import Path
 
 import pytest
 
 from hodex import blocks
-from hodex.agree_bench import agreement, sampled_codes
-from hodex.codes import CodeError
-from hodex.raw import RawFileError
 
-CASES = Path(__file__).parent / "cases"
 
 LOG = """Circuit: Hodex model fit
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -106,27 +100,3 @@ def test_run_fails_on_a_deck_that_stops(tmp_path):
         blocks.run(body, corner, "body", "body_done")
     body.write_text(body.read_text().replace("quit 1\n", ""))
     assert blocks.run(body, corner, "body", "body_done")["x_v"] == 1
-
-
-def test_agreement_is_the_largest_difference_either_way():
-    assert agreement([5, 153, 341], [5, 154, 341]) == 1
-    assert agreement([5, 154, 341], [5, 153, 341]) == 1
-    assert agreement([5, 153, 341], [7, 153, 340]) == 2
-    assert agreement([7, 153, 340], [5, 153, 341]) == 2
-    with pytest.raises(CodeError):
-        agreement([5, 153], [5, 153, 341])
-    with pytest.raises(CodeError):
-        agreement([], [])
-
-
-def test_agree_reads_the_converter_raw_file(tmp_path):
-    shutil.copy(CASES / "convert_known.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "convert_known.sp"], cwd=tmp_path, check=True, capture_output=True)
-    vdiffs, codes = sampled_codes(tmp_path / "out.raw")
-    assert len(codes) == 8 and codes[5] == 639
-    with pytest.raises(RawFileError):
-        sampled_codes(tmp_path / "convert.raw")
-    whole = (tmp_path / "out.raw").read_bytes()
-    (tmp_path / "cut.raw").write_bytes(whole[: len(whole) // 2])
-    with pytest.raises((RawFileError, CodeError)):
-        sampled_codes(tmp_path / "cut.raw")

@@ -10,9 +10,9 @@ import time
 import numpy as np
 
 from hodex import blocks, fit
-from hodex.codes import CodeError, worst_error
+from hodex.codes import CodeError, crossings, worst_error
 from hodex.model import convert
-from hodex.post import TRACES, convert_figures
+from hodex.post import TRACES, convert_figures, supply_level
 from hodex.raw import RawFileError, read_traces
 
 INPUTS = 8
@@ -47,18 +47,30 @@ def flat_body(text, flat):
     return COMPARATOR_INNER.sub(r"xadc.xcmp.x\1_\2", text) if flat else text
 
 
-def excursion(traces, nodes=EXCURSION_NODES, avss=0.0):
-    """Largest max(0, v - AVDD, AVSS - v) of the nodes over the whole run, in volts, and the node and time."""
-    worst, where, when = 0.0, nodes[0], float(traces["time"][0])
+def excursion(traces, nodes=EXCURSION_NODES, avss=0.0, start=0.0):
+    """Largest max(0, v - AVDD, AVSS - v) of the nodes from start to the run's end, in volts, and the node and
+    time."""
+    worst, where, when = 0.0, nodes[0], max(start, float(traces["time"][0]))
+    inside = traces["time"] >= start
+    if not np.any(inside):
+        raise CodeError(f"the run ends before {start * 1e6:.4f} us")
     for node in nodes:
-        wave = traces[node]
-        outside = np.maximum(np.maximum(wave - traces["avdd"], avss - wave), 0.0)
+        wave = traces[node][inside]
+        outside = np.maximum(np.maximum(wave - traces["avdd"][inside], avss - wave), 0.0)
         if not np.all(np.isfinite(outside)):
             raise CodeError(f"{node} is not finite")
         index = int(np.argmax(outside))
         if outside[index] > worst:
-            worst, where, when = float(outside[index]), node, float(traces["time"][index])
+            worst, where, when = float(outside[index]), node, float(traces["time"][inside][index])
     return worst, where, when
+
+
+def release_time(traces):
+    """PD's last fall, from the raw file."""
+    releases = crossings(traces["time"], traces["pd"], supply_level(traces) / 2, rising=False)
+    if len(releases) == 0:
+        raise CodeError("PD is never released")
+    return float(releases[-1])
 
 
 def agreement(transistor_codes, model_codes):
@@ -69,10 +81,11 @@ def agreement(transistor_codes, model_codes):
 
 
 def read_run(raw):
-    """The eight (DONE time, sampled VINP - VINN, code) rows, their errors, and the excursion, from the raw file."""
+    """The eight (DONE time, sampled VINP - VINN, code) rows, their errors, and the excursion over the whole run
+    and from PD release, from the raw file."""
     traces = read_traces(raw, TRACES + ["avdd"] + EXCURSION_NODES)
     rows, errors = convert_figures(traces, count=INPUTS)
-    return rows, errors, excursion(traces)
+    return rows, errors, excursion(traces), excursion(traces, start=release_time(traces))
 
 
 def model_codes(fitted, vdiffs):
@@ -90,7 +103,7 @@ def main():
         body.write_text(flat_body((blocks.ROOT / DECK).read_text(), flat))
         found = blocks.run(body, corner, "convert", "convert_done", params=settings, minutes=40)
         (power,) = blocks.need(found, ["p_active_mw"], "convert")
-        rows, errors, (excursion_v, node, when) = read_run(corner.folder / "convert.raw")
+        rows, errors, (excursion_v, node, when), released = read_run(corner.folder / "convert.raw")
         converted = time.time()
         vdiffs = [vdiff for _, vdiff, _ in rows]
         codes = [code for _, _, code in rows]
@@ -112,7 +125,8 @@ def main():
     print(f"err_max_lsb = {worst}")
     print(f"p_active_mw = {power:.6g}")
     print(f"excursion_v = {excursion_v:.4g}")
-    print(f"largest excursion on {node} at {when * 1e6:.4f} us")
+    print(f"largest excursion on {node} at {when * 1e6:.4f} us; from PD release on, {released[0]:.4g} V on "
+          f"{released[1]} at {released[2] * 1e6:.4f} us")
     if modelled is not None:
         print(f"agree_lsb = {agree}")
         print(f"model fit {time.time() - converted:.0f} s")

@@ -12,10 +12,11 @@ from hodex.raw import RawFileError
 
 CASES = Path(__file__).parent / "cases"
 
-# AVDD ramps to 1.8 V by 100 ns; TOPP 50 mV over it at 1 us, GN 120 mV under ground at 2 us
+# AVDD ramps to 1.8 V by 100 ns, PD falls at 100 ns; TOPN 0.3 V over AVDD at the start, TOPP 50 mV over it at
+# 1 us, GN 120 mV under ground at 2 us
 EXCURSION_SOURCES = """vavdd avdd 0 pwl(0 0 100n 1.8)
 vtopp topp 0 pwl(0 0 100n 0.8 1u 0.8 1.01u 1.85 1.02u 0.8)
-vtopn topn 0 pwl(0 0 100n 0.8)
+vtopn topn 0 pwl(0 0.3 100n 0.8)
 vgp gp 0 pwl(0 0 100n 1.2)
 vgn gn 0 pwl(0 0 100n 1.2 2u 1.2 2.01u -0.12 2.02u 1.2)
 """
@@ -90,6 +91,18 @@ def test_excursion_worst_in_both_orders():
         assert convert_bench.excursion(traces)[:2] == (pytest.approx(0.1), first)
 
 
+def test_excursion_from_a_start_time():
+    traces = ramp([0.9] * 11)
+    traces["topn"][2] = 1.95   # 0.15 V over AVDD at 0.2 us
+    traces["gp"][6] = 1.85     # 0.05 V at 0.6 us
+    assert convert_bench.excursion(traces)[:2] == (pytest.approx(0.15), "topn")
+    worst, node, when = convert_bench.excursion(traces, start=0.25e-6)
+    assert (worst, node, when) == (pytest.approx(0.05), "gp", pytest.approx(0.6e-6))
+    assert convert_bench.excursion(traces, start=0.65e-6) == (0.0, "topp", 0.65e-6)
+    with pytest.raises(CodeError, match="ends before"):
+        convert_bench.excursion(traces, start=2e-6)
+
+
 def test_excursion_of_garbled_traces_fails():
     traces = ramp([0.9] * 5)
     traces["gn"][2] = np.nan
@@ -113,9 +126,11 @@ def test_agreement_is_the_largest_difference_either_way():
 
 
 def test_run_read_from_its_raw_file(tmp_path):
-    rows, errors, (worst, node, when) = convert_bench.read_run(simulate("convert_known.sp", tmp_path))
+    rows, errors, whole, released = convert_bench.read_run(simulate("convert_known.sp", tmp_path))
     assert errors == [-2, 0, 3, 1, 0, -1, 2, 0]
     assert [code for _, _, code in rows][5] == 639
+    assert whole == (pytest.approx(0.3, abs=1e-6), "topn", 0.0)
+    worst, node, when = released
     assert worst == pytest.approx(0.12, abs=1e-6) and node == "gn" and when == pytest.approx(2.01e-6, abs=1e-9)
 
 
@@ -181,7 +196,8 @@ def test_bench_prints_every_figure(signoff_run, capsys):
     assert out.count("code = ") == 8
     assert "err_max_lsb = 3\n" in out
     assert "p_active_mw = 0.606\n" in out
-    assert "excursion_v = 0.12\n" in out
+    assert "excursion_v = 0.3\n" in out
+    assert "largest excursion on topn at 0.0000 us; from PD release on, 0.12 V on gn at 2.0100 us" in out
     # the known case's errors are -2 0 3 1 0 -1 2 0 against the ideal codes, the model's 0 0 -1 0 0 0 0 +1
     assert "agree_lsb = 4\n" in out
     assert signoff_run["fits"] == 1

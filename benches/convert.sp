@@ -50,8 +50,9 @@ cld done 0 10f
 
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
 * reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
+* The run ends 3 clocks into the tenth conversion, 0.7 clock after the eighth DONE falls.
 .option klu reltol=3e-4
-.tran 1n {trel + 10.2*tconv} 0 5n
+.tran 1n {trel + 9*tconv + 3/fclk} 0 5n
 
 .control
 set num_threads=1
@@ -59,6 +60,7 @@ save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(do
 + v(xadc.top) v(sinp) v(sinn) v(pd) v(dvdd) v(avdd) v(refp) v(refn) i(vmavdd) i(vmrefp) i(vmrefn)
 + v(xadc.topp) v(xadc.topn) v(xadc.xcmp.x1.gp) v(xadc.xcmp.x1.gn)
 run
+rusage trantime traniter accept rejected
 
 * power over seven whole conversions, between DONE pulses
 let vhalf = 0.5 * v(dvdd)[length(v(dvdd)) - 1]

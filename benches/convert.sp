@@ -1,5 +1,5 @@
 * hodex convert: eight DC inputs back to back
-.param fclk=32e6 duty=0.5
+* fclk and duty come from the convert bench (hodex/convert_bench.py)
 .param trel=0.5u tconv={16/fclk}
 
 .include netlist/hodex_adc.spice
@@ -50,14 +50,20 @@ cld done 0 10f
 
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
 * reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
-.option klu reltol=3e-4
-.tran 1n {trel + 10.2*tconv} 0 5n
+* bypass reuses a device's last evaluation while its terminals move less than the tolerances. Against the deck
+* of 9c46887 it took a quarter less time, with the same eight codes and the power within 0.02 % at tt, ss and ff
+* (schematic cells, extracted comparator).
+* The run ends 3 clocks into the tenth conversion, 0.7 clock after the eighth DONE falls.
+.option klu reltol=3e-4 bypass=1
+.tran 1n {trel + 9*tconv + 3/fclk} 0 5n
 
 .control
 set num_threads=1
 save v(done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(xadc.top) v(sinp) v(sinn) v(pd) v(dvdd) v(avdd) v(refp) v(refn) i(vmavdd) i(vmrefp) i(vmrefn)
++ v(xadc.topp) v(xadc.topn) v(xadc.xcmp.x1.gp) v(xadc.xcmp.x1.gn)
 run
+rusage trantime traniter accept rejected
 
 * power over seven whole conversions, between DONE pulses
 let vhalf = 0.5 * v(dvdd)[length(v(dvdd)) - 1]
@@ -71,6 +77,12 @@ echo "p_active_mw = $&p_active_mw"
 let top = v(xadc.top)
 let vinp = v(sinp)
 let vinn = v(sinn)
+let topp = v(xadc.topp)
+let topn = v(xadc.topn)
+let gp = v(xadc.xcmp.x1.gp)
+let gn = v(xadc.xcmp.x1.gn)
 write convert.raw done top vinp vinn dvdd pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ avdd topp topn gp gn
+echo "convert_done = 1"
 .endc
 .end

@@ -57,18 +57,16 @@ Rlat lat_s lat 50
 
 xdut avdd 0 vbn inp inn fb1 fb2 fb3 lat q qb hodex_comparator
 
-* Q as in the converter: ten gate inputs and a 10 fF route
+* Q as in the converter: the routed sequencer's gate inputs that take cmp and a 10 fF route, as in
+* comparator_front.spice
 cw_q q 0 10f
-xq1 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq1 sky130_fd_sc_hd__o311ai_0
-xq2 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq2 sky130_fd_sc_hd__o311ai_0
-xq3 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq3 sky130_fd_sc_hd__o311ai_0
-xq4 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq4 sky130_fd_sc_hd__o311ai_0
-xq5 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq5 sky130_fd_sc_hd__o311ai_0
-xq6 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq6 sky130_fd_sc_hd__o311ai_0
-xq7 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq7 sky130_fd_sc_hd__o311ai_0
-xq8 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq8 sky130_fd_sc_hd__o311ai_0
-xq9 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq9 sky130_fd_sc_hd__o311ai_0
-xq10 0 q dvdd 0 0 dvdd dvdd yq10 sky130_fd_sc_hd__mux2_1
+xq1 q 0 0 0 0 dvdd dvdd yq1 sky130_fd_sc_hd__mux2_4
+xq2 q 0 0 0 dvdd dvdd yq2 sky130_fd_sc_hd__nor2_1
+xq3 dvdd q 0 0 dvdd dvdd yq3 sky130_fd_sc_hd__nand2_1
+xq4 0 q 0 0 0 0 dvdd dvdd yq4 sky130_fd_sc_hd__nor4_1
+xq5 q 0 0 0 dvdd dvdd yq5 sky130_fd_sc_hd__nor2_1
+xq6 q dvdd dvdd dvdd 0 0 dvdd dvdd yq6 sky130_fd_sc_hd__nand4b_1
+xq7 0 q 0 0 0 dvdd dvdd yq7 sky130_fd_sc_hd__nor3_1
 
 .tran 1n {c0+6*tcyc+T} 0 5n
 

@@ -20,17 +20,14 @@ xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
 cw_topp topp 0 8f
 cw_topn topn 0 8f
 
-* Q's load in the converter: the sequencer's gate inputs that take cmp (nine o311ai_0 and one mux2_1 in
-* the synthesised netlist) and a 10 fF route; QB drives nothing. Each gate's other inputs are set so that
-* Q switches its output, the larger input capacitance.
+* Q's load in the converter: the routed sequencer's gate inputs that take cmp, and a 10 fF route; QB drives
+* nothing. Each gate's other inputs are set so that Q switches its output, the larger input capacitance.
+* tests/test_cmp_load.py holds this list to the routed netlist.
 cw_q q 0 10f
-xq1 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq1 sky130_fd_sc_hd__o311ai_0
-xq2 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq2 sky130_fd_sc_hd__o311ai_0
-xq3 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq3 sky130_fd_sc_hd__o311ai_0
-xq4 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq4 sky130_fd_sc_hd__o311ai_0
-xq5 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq5 sky130_fd_sc_hd__o311ai_0
-xq6 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq6 sky130_fd_sc_hd__o311ai_0
-xq7 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq7 sky130_fd_sc_hd__o311ai_0
-xq8 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq8 sky130_fd_sc_hd__o311ai_0
-xq9 q 0 0 dvdd dvdd 0 0 dvdd dvdd yq9 sky130_fd_sc_hd__o311ai_0
-xq10 0 q dvdd 0 0 dvdd dvdd yq10 sky130_fd_sc_hd__mux2_1
+xq1 q 0 0 0 0 dvdd dvdd yq1 sky130_fd_sc_hd__mux2_4
+xq2 q 0 0 0 dvdd dvdd yq2 sky130_fd_sc_hd__nor2_1
+xq3 dvdd q 0 0 dvdd dvdd yq3 sky130_fd_sc_hd__nand2_1
+xq4 0 q 0 0 0 0 dvdd dvdd yq4 sky130_fd_sc_hd__nor4_1
+xq5 q 0 0 0 dvdd dvdd yq5 sky130_fd_sc_hd__nor2_1
+xq6 q dvdd dvdd dvdd 0 0 dvdd dvdd yq6 sky130_fd_sc_hd__nand4b_1
+xq7 0 q 0 0 0 dvdd dvdd yq7 sky130_fd_sc_hd__nor3_1

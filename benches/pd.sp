@@ -22,7 +22,8 @@ cinn inn 0 2p
 xadc inp inn refp refn avdd 0 dvdd 0 clk pd
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done hodex_adc
 
-* KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
+* KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges. No device bypass: it
+* moved the leakage in power-down by a fifth (doc/simulation.md).
 .option klu
 .tran 1n {tend} 0 5n
 

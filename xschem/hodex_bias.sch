@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Constant-gm bias, start-up and power-down} 0 -400 0 0 0.5 0.5 {}
-T {VBN sets 20 uA in a unit nfet W=2 L=1 at typical} 0 -350 0 0 0.3 0.3 {}
+T {VBN sets 26 uA in a unit nfet W=2 L=1 at typical} 0 -350 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -260 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} 0 -230 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=PD}
@@ -58,12 +58,12 @@ C {lab_pin.sym} 880 120 0 1 {name=l30 lab=VBP}
 C {lab_pin.sym} 880 180 0 1 {name=l31 lab=NR}
 C {lab_pin.sym} 880 150 0 1 {name=l32 lab=AVSS}
 T {K = 4: four fingers of M1} 900 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 880 270 0 0 {name=R1 L=28.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 270 0 0 {name=R1 L=25.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 240 0 0 {name=l33 lab=NR}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=AVSS}
 C {lab_pin.sym} 860 270 0 0 {name=l35 lab=AVSS}
 T {gm(M1) = 1/R: the preamp loads use the same poly and width} 900 260 0 0 0.2 0.2 {}
-T {L=28.6 sets 20 uA in the unit at tt (12 uA at ss, 32 uA at ff)} 900 280 0 0 0.2 0.2 {}
+T {L=25 sets 26 uA in the unit at tt (16 uA at ss, 38 uA at ff): stage 1's self-bias sits low enough that its gate stays within 0.1 V of AVDD in a full-scale trial at ss} 900 280 0 0 0.2 0.2 {}
 
 T {Start-up} 1300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 40 0 0 {name=MS2 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -71,15 +71,17 @@ Two commands matter:
 
 `make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
 at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
-and `make seq` (the build steps), `make layout` (the comparator core drawn by Magic in batch into
-`build/layout`), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
+and `make seq` (the build steps; `make seq` runs the stock OpenROAD flow on the sequencer and turns its routed
+netlist into SPICE), `make layout` (the comparator core drawn by Magic in batch into `build/layout`, then Magic's
+antenna check on it, which fails on any violation), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
 at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`, as the logic bench runs
 them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the startup, loops,
 decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI, one
 target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make plots
 RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder, `PLOTS` picking some of spectrum,
 codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr`
-(then the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG).
+(then the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG), and `make drive`
+(the sample after a full-scale input step at ss_n40C_1v62 against the source impedance, outside CI).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -122,13 +124,14 @@ present before AVDD feeds no AVDD well.
 |---|---|
 | `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
-| `rtl/`, `logic/` | the sequencer, its synthesis script, the gate-netlist-to-SPICE generator, its self-checking bench (`tb_hodex_seq.sv`) and reset test (`tb_hodex_seq_reset.sv`) with `bench.sh`, and `flow.sh` with the flow's configuration and SDC in `logic/flow/` |
-| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches; `model_dac.sp` and `model_noise.sp`, the block simulations that the model and agree benches run |
-| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, the figures of the sequencer's benches (`logic.py`) and flow (`flow.py`), figures read back from a signoff build folder for the datasheet's plots (`runfolder.py`); the model (`model.py`), its fit to the block simulations (`fit.py`, `blocks.py`), SNDR (`sndr.py`) and the model and agree command benches |
+| `rtl/`, `logic/` | the sequencer, the gate-netlist-to-SPICE generator, its self-checking bench (`tb_hodex_seq.sv`) and reset test (`tb_hodex_seq_reset.sv`) with `bench.sh`, and `flow.sh` with the flow's configuration, SDC and hooks in `logic/flow/`; the converter simulates the flow's routed netlist |
+| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches; `model_dac.sp` and `model_noise.sp`, the block simulations that the model and convert benches run to fit the model; `drive.sp`, the input drive sweep |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, the figures of the sequencer's benches (`logic.py`) and flow (`flow.py`), figures read back from a signoff build folder for the datasheet's plots (`runfolder.py`); the model (`model.py`), its fit to the block simulations (`fit.py`, `blocks.py`), SNDR (`sndr.py`) and the model and convert command benches |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
-| `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl` |
+| `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl`; `hodex_antenna.tcl`, the antenna check |
 | `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |
 | `crossings/` | `hodex.toml`, the crossing corners over `signoff/hodex.toml`, and `collect.py`, the table of their figures |
+| `sweeps/` | `hodex.toml`, the drive bench over `signoff/hodex.toml`, run by `make drive` |
 | `doc/` | the datasheet (`datasheet.md`) with its plots and their script (`plots.py`), the design review (`design_review.rst`), its test table (`review.md`), the design notes (`design-notes.md`), the figures at the crossings (`crossings.md`), the layout plot and its script (`layout_plot.py`) |
 
 The locked limits file is kept equal to the project's lock with `rsync -rl --exclude pending ../shared/lock/ .`;

@@ -3,7 +3,7 @@
 route_violations counts the detailed router's DRC errors and the nets that break the antenna rule; the slacks are
 the flow's final worst setup and hold slack over its corners. They must agree with each corner's own slack, the
 final constraints must keep the project's clock and derate, and the routed netlist must hold at most 300 cells
-with logic, or no figure is given.
+with logic and every delay cell of the code's clear that the RTL asks for, or no figure is given.
 """
 
 import json
@@ -110,6 +110,17 @@ def derates_of(text, path):
 
 
 MAX_CELLS = 300
+RTL = Path(__file__).resolve().parent.parent / "rtl/hodex_seq.sv"
+CLEAR_DELAYS = re.compile(r"localparam\s+int\s+CLEAR_DELAYS\s*=\s*(\d+)\s*;")
+DELAY_CELL = re.compile(r"^\s*sky130_fd_sc_hd__dlygate4sd3_1\s+\S*u_delay\S*\s*\(", re.M)
+
+
+def clear_delays(rtl_text, path):
+    """The number of delay cells in the code's clear, from the RTL."""
+    found = CLEAR_DELAYS.findall(rtl_text)
+    if len(found) != 1:
+        raise FlowError(f"{path}: no single CLEAR_DELAYS")
+    return int(found[0])
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", re.M)
 NO_LOGIC = re.compile(r"__(tap|fill|decap)")
 
@@ -119,7 +130,7 @@ def logic_cells(text):
     return [cell for cell in INSTANCE.findall(text) if not NO_LOGIC.search(cell)]
 
 
-def flow_figures(work, sdc=SDC):
+def flow_figures(work, sdc=SDC, rtl=RTL):
     work = Path(work)
     logs, reports = work / "logs" / STAGES, work / "reports" / STAGES
     route_json, final_json = logs / "5_2_route.json", logs / "6_report.json"
@@ -157,6 +168,10 @@ def flow_figures(work, sdc=SDC):
         raise FlowError(str(err)) from None
     if not cells or len(cells) > MAX_CELLS:
         raise FlowError(f"{final_v}: {len(cells)} cells with logic, not 1 to {MAX_CELLS}")
+    wanted = clear_delays(Path(rtl).read_text(), rtl)
+    kept = len(DELAY_CELL.findall(final_v.read_text()))
+    if kept != wanted:
+        raise FlowError(f"{final_v}: {kept} delay cells in the code's clear, not {wanted} as in {rtl}")
 
     figures = {"route_violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
     return figures, corners

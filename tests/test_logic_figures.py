@@ -120,12 +120,27 @@ def test_flow_final_derate_must_be_the_projects(work):
         flow_figures(work)
 
 
+def test_flow_needs_every_delay_cell_of_the_clear(work, tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("  localparam int CLEAR_DELAYS = 10;\n")
+    assert flow_figures(work, rtl=rtl)[0]["route_violations"] == 3
+    # a flow that took one of the chain's buffers out
+    netlist = work / "results" / STAGES / "6_final.v"
+    netlist.write_text(netlist.read_text().replace("\\g_clear_delay[9].u_delay", "buf9"))
+    with pytest.raises(FlowError, match="9 delay cells"):
+        flow_figures(work, rtl=rtl)
+    rtl.write_text("  localparam int DELAYS = 10;\n")
+    with pytest.raises(FlowError, match="CLEAR_DELAYS"):
+        flow_figures(work, rtl=rtl)
+
+
 def test_flow_counts_logic_cells_only(work):
     netlist = work / "results" / STAGES / "6_final.v"
-    assert flow.logic_cells(netlist.read_text()) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfstp_1"]
-    # two cells and 299 inverters are one cell too many
+    assert flow.logic_cells(netlist.read_text()) == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfstp_1"] + [
+        "sky130_fd_sc_hd__dlygate4sd3_1"] * 10
+    # twelve cells and 289 inverters are one cell too many
     lines = netlist.read_text().splitlines()
-    extra = [f" sky130_fd_sc_hd__inv_1 _x{k}_ (.A(pd), .Y(_0_));" for k in range(299)]
+    extra = [f" sky130_fd_sc_hd__inv_1 _x{k}_ (.A(pd), .Y(_0_));" for k in range(289)]
     netlist.write_text("\n".join(lines[:-1] + extra + lines[-1:]) + "\n")
     with pytest.raises(FlowError, match="301 cells"):
         flow_figures(work)

@@ -203,3 +203,87 @@ with its failing case.
      - The DAC code was cleared at the edge where TRK rose, while the reference switches were still on
        through the break-before-make delay. The sequencer now holds the code through count 0.
      - converter run at ss (design notes); the sequencer's benches check the held code
+
+Fourth round
+------------
+
+The landing at b867a69 was reviewed against the amended plan (simulation budget, power-down entry, input
+drive) and its CI run folders, with short runs of the reviewer's own. R4-9 (the sampling network after a
+full-scale step) belongs to the drawn DAC and is not in this round's table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - PD raised half-way through bit 4's trial at +0.985 V: the sequencer's reset cleared the code in the
+       same instant as it raised TRK, TOP and FB1 to FB3, and the code reaches the DAC's switch gates three
+       gate delays after its pin while TRK takes six or seven. At ss_n40C_1v62 TOPP fell to -0.167 V and
+       stage 1's gate rose to 2.081 V with AVDD at 1.62 V.
+     - serious
+     - The code's clear lags the reset through ten delay cells of the kit (sky130_fd_sc_hd__dlygate4sd3_1),
+       and the code holds at clock edges while the reset is asserted, so that an edge inside the delay
+       cannot clear it either. The asynchronous clear stays, so the reset test with the clock stopped
+       sees no unknown output. At ss the code now moves 5.4 ns after PD, against 2.6 ns for the DAC's
+       reference switches to open and 2.4 ns for its top-plate switches to close.
+     - pd bench at every corner, own row pd_entry_excursion; the sequencer's bench and reset test
+   * - R4-2
+     - The pd bench raised PD at count 2 of the third conversion, where every sequencer output already
+       had its reset value, so no run entered power-down from a trial.
+     - normal
+     - PD rises half-way through bit 4's trial of the second conversion at +0.985 V (code 1111110000),
+       at every corner. The pd bench prints the largest excursion of TOPP, TOPN and stage 1's gates
+       outside AVSS..AVDD from PD's rise to its end, and the convert bench the same over its whole run.
+     - own rows pd_entry_excursion and convert_excursion, at most 0.1 V, every corner; pytest cases on
+       the pd stand-in (either rail, before and after PD's rise)
+   * - R4-3
+     - The metal4 FB1, FB2 and FB3 lines ended only on each stage's FB buffer gates (0.255 um2): Magic's
+       antennacheck gave a ratio of 773.58 against the kit's 400 on each, and signoff's analog check runs
+       no antenna rules.
+     - serious
+     - A 0.45 x 0.9 um diode (sky130_fd_pr__diode_pw2nd_05v5) on FB beside each stage's buffers, in the
+       schematic too, so LVS holds it. ``make layout`` runs Magic's antennacheck on the drawn core and
+       fails on any violation or when the check did not finish.
+     - make layout (with the diode removed, three violations at 773.58 fail it); pending row
+       antennas:hodex_comparator with its tool: reason
+   * - R4-4
+     - The model's storage noise closed fb1, fb2 and fb3 together, but they open on successive half
+       clocks: when fb3 opens, stages 1 and 2 already amplify, and stage 3's storage capacitors freeze
+       A1 A2 times stage 1's noise (3.04 mV against 0.208 mV at ss, 116 uV against 7.9 uV at the input).
+     - serious
+     - Stage 3's storage noise is taken with fb3, TOP and TRK on and fb1, fb2 off, and referred to the
+       input by the gain of stages 1 and 2; the top plate's noise is the charge noise with every loop open
+       and the top-plate switch on, kept at no less than kT/C.
+     - model bench at every corner; pytest stand-in of model_noise.sp with the loops of stages 1 and 2
+   * - R4-5
+     - Seven mutants of the model's assembly passed every model test, and the fit run by hand used another
+       ngspice behaviour than signoff's (VBN 0.859 V against 0.840 V at ss).
+     - normal
+     - A known-answer test of fit.fit with the block runs stubbed, tests of sndr_draws (input level,
+       noise budget, distinct seeds), a spread test of the mismatch draw; each deck that hodex.blocks
+       writes runs with the kit's ngbehavior=hsa from a .spiceinit in its folder.
+     - pytest; each mutant applied to a copy fails a test
+   * - R4-6
+     - The flow signed off its own routed netlist while the converter simulated Yosys's (clock to DAC
+       2.28 ns routed against 0.91 ns simulated at slow), and the flow's checks did not read the derate.
+     - normal
+     - ``make seq`` runs the stock flow and the converter simulates its final netlist, clock tree
+       included, through gl2spice.py; no port buffers (DONT_BUFFER_PORTS). hodex.flow checks the clock,
+       the derate and the cell count of the final netlist.
+     - flow bench; every converter bench; pytest cases of hodex.flow
+   * - R4-7
+     - The alone bench fed VBN from an ideal current typed in from the loops bench.
+     - low
+     - VBN comes from the bias cell, listed in the analog configuration as a schematic.
+     - alone bench at every corner
+   * - R4-8
+     - The datasheet stated no drive condition, the DAC generator's switch notes were off their DC
+       figures, and the README and datasheet overstated the crossings and three figures.
+     - normal
+     - The datasheet's drive conditions and figures, each from its run; the generator's notes corrected.
+     - the documents

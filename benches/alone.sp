@@ -18,7 +18,9 @@ Vdvdd dvdd_s 0 pwl(0 0 {tramp} {dvdd})
 Rdvdd dvdd_s dvdd 1
 Cdvdd dvdd 0 100n
 
-* bias cell, loaded by the three tails as in the converter
+* bias cell, loaded by the three tails as in the converter; it is not drawn yet, so this deck takes its
+* schematic netlist as part of the bench, not as a cell under judgement
+.include build/xschem/hodex_bias.spice
 Vpd pd_s 0 pwl(0 0 {tramp} {dvdd} {tpd} {dvdd} {tpd+edge} 0)
 Rpd pd_s pd 50
 xbias avdd 0 pd vbn hodex_bias

@@ -24,5 +24,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # the outputs drive only the analog cells' input buffers through about 15 fF each, so no port buffers
 export DONT_BUFFER_PORTS = 1
 
+# a clock tree of small buffers for 35 sinks: the converter simulates it at transistor level, where the default
+# five clkbuf_16 cost about 7 % more of the sequencer's time
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

@@ -49,12 +49,13 @@ cl0 dout0 0 10f
 cld done 0 10f
 
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
-* reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
-* bypass reuses a device's last evaluation while its terminals move less than the tolerances. Against the deck
-* of 9c46887 it took a quarter less time, with the same eight codes and the power within 0.02 % at tt, ss and ff
-* (schematic cells, extracted comparator).
+* reltol 3e-4: at 1e-3 the LSB decision of -0.990 V at ss, about 35 mV at the latch, went the other way
+* bypass reuses a device's last evaluation while its terminals move less than the tolerances, and chgtol=1e-13
+* is ten times the default charge tolerance, which took half the time steps and half the run time of bypass alone. At
+* every corner and duty end the codes moved by at most one LSB, on inputs that sit on a code edge, and the power
+* by under 0.1 % (doc/simulation.md).
 * The run ends 3 clocks into the tenth conversion, 0.7 clock after the eighth DONE falls.
-.option klu reltol=3e-4 bypass=1
+.option klu reltol=3e-4 bypass=1 chgtol=1e-13
 .tran 1n {trel + 9*tconv + 3/fclk} 0 5n
 
 .control

@@ -93,7 +93,7 @@ Rndum dvdd_s ndum 50
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(vinp) v(vinn) v(xdacp.b_d9)
+save v(topp) v(topn) v(vinp) v(vinn) v(xdacp.b_d9) v(vrefp) v(vrefn)
 run
 
 * the top plates just before each trial's strobe, cycle 2 (after the step) against cycle 3 (settled)
@@ -112,5 +112,14 @@ meas tran msb_plate find v(xdacp.b_d9) at=$&ts2
 meas tran pin find v(vinp) at=$&ts2
 let msb_lag_mv = 1e3*(pin - msb_plate)
 echo "msb_lag_mv = $&msb_lag_mv"
+
+* the references' largest move from their settled values over the four cycles, through 10 ohm with 100 nF
+let tc0 = c0
+meas tran refp_max max v(vrefp) from=$&tc0
+meas tran refp_min min v(vrefp) from=$&tc0
+meas tran refn_max max v(vrefn) from=$&tc0
+meas tran refn_min min v(vrefn) from=$&tc0
+let ref_move_mv = 1e3*max(max(refp_max - 1.3, 1.3 - refp_min), max(refn_max - 0.3, 0.3 - refn_min))
+echo "ref_move_mv = $&ref_move_mv"
 .endc
 .end

@@ -34,10 +34,9 @@ cld done 0 10f
 * four conversions after release give three DONEs, at about 1.04, 1.54 and 2.04 us: enough to show a wake-up
 * within the 2 us limit with the last two codes good
 * KLU halves the run time; a 1 ns print step lets the step grow to 5 ns between edges
-* reltol 3e-4: at 1e-3 a counter flip-flop of the sequencer missed a clock edge at ff_85C_1v98
-* bypass reuses a device's last evaluation while its terminals move less than the tolerances: the same codes
-* and t_wake_us at tt, ss and ff, in about a fifth less time (doc/simulation.md)
-.option klu reltol=3e-4 bypass=1
+* reltol 3e-4, bypass and chgtol=1e-13 as in convert.sp: with bypass and chgtol the same codes and t_wake_us
+* at tt, ss and ff in half the time (doc/simulation.md)
+.option klu reltol=3e-4 bypass=1 chgtol=1e-13
 .tran 1n {trel + 4.3*tconv} 0 5n
 
 .control

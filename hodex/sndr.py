@@ -96,9 +96,11 @@ def read_spectrum(path):
         raise SpectrumError(f"{path}: unreadable line ({error})") from error
     if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 16 or np.any(np.diff(rows[:, 0]) <= 0):
         raise SpectrumError(f"{path}: not a whole spectrum")
-    if not np.all(np.isfinite(rows)):
+    # a bin with no power at all reads -inf dBFS: the codes are integers, so a bin's sum can be exactly zero
+    frequency, dbfs = rows[:, 0], rows[:, 1]
+    if not np.all(np.isfinite(frequency)) or np.any(np.isnan(dbfs)) or np.any(dbfs == np.inf):
         raise SpectrumError(f"{path}: levels that are not numbers")
-    return rows[:, 0], rows[:, 1]
+    return frequency, dbfs
 
 
 def sndr_of(dbfs):

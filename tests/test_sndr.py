@@ -98,6 +98,22 @@ def test_spectrum_file_keeps_sndr(tmp_path):
     assert sndr_of(dbfs)[0] == pytest.approx(expected, abs=0.01)
 
 
+def test_spectrum_file_with_an_empty_bin(tmp_path):
+    from hodex.sndr import SpectrumError, read_spectrum, sndr_of
+    expected = write_corner(tmp_path, "tt", 1.0, 1)
+    path = tmp_path / "tt" / "spec" / "model" / "tt" / "spectrum.csv"
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].split(",")[0] + ",-inf"
+    path.write_text("\n".join(lines) + "\n")
+    frequency, dbfs = read_spectrum(path)
+    assert dbfs[-1] == -np.inf
+    assert sndr_of(dbfs)[0] == pytest.approx(expected, abs=0.05)
+    for bad in ("nan", "inf"):
+        path.write_text("\n".join(lines[:-1] + [lines[-1].split(",")[0] + "," + bad]) + "\n")
+        with pytest.raises(SpectrumError):
+            read_spectrum(path)
+
+
 @pytest.mark.parametrize("noisier", ["a", "b"])
 def test_report_picks_the_worst_corner_either_way(tmp_path, noisier):
     from hodex.sndr import report

@@ -229,8 +229,9 @@ full-scale step) belongs to the drawn DAC and is not in this round's table yet.
      - The code's clear lags the reset through ten delay cells of the kit (sky130_fd_sc_hd__dlygate4sd3_1),
        and the code holds at clock edges while the reset is asserted, so that an edge inside the delay
        cannot clear it either. The asynchronous clear stays, so the reset test with the clock stopped
-       sees no unknown output. At ss the code now moves 5.4 ns after PD, against 2.6 ns for the DAC's
-       reference switches to open and 2.4 ns for its top-plate switches to close.
+       sees no unknown output. At ss, on the routed netlist with the flow's default clock tree, the code
+       moves 5.4 ns after PD, against 2.6 ns for the DAC's C phase to end and 2.4 ns for its top-plate
+       switches to close.
      - pd bench at every corner, own row pd_entry_excursion; the sequencer's bench and reset test
    * - R4-2
      - The pd bench raised PD at count 2 of the third conversion, where every sequencer output already
@@ -240,7 +241,8 @@ full-scale step) belongs to the drawn DAC and is not in this round's table yet.
        at every corner. The pd bench prints the largest excursion of TOPP, TOPN and stage 1's gates
        outside AVSS..AVDD from PD's rise to its end, and the convert bench the same over its whole run.
      - own rows pd_entry_excursion and convert_excursion, at most 0.1 V, every corner; pytest cases on
-       the pd stand-in (either rail, before and after PD's rise)
+       the pd stand-in. convert_excursion first read 0.141 V at ss, from stage 1's gates in full-scale
+       trials: the bias resistor went from 28.6 to 25 um to lower the stages' self-bias (design notes) (either rail, before and after PD's rise)
    * - R4-3
      - The metal4 FB1, FB2 and FB3 lines ended only on each stage's FB buffer gates (0.255 um2): Magic's
        antennacheck gave a ratio of 773.58 against the kit's 400 on each, and signoff's analog check runs

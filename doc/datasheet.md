@@ -25,9 +25,10 @@ tail currents, so each stage's gain follows a ratio of resistors over the corner
  hodex_seq ─► trk, top, fb1..fb3, lat, dac[9:0], dacn[9:0]   (buffered on AVDD inside each analog cell)
 ```
 
-The sequencer `hodex_seq` is synthesised into sky130_fd_sc_hd cells and runs on DVDD. The analog cells buffer
-its outputs on AVDD. The comparator core is drawn in Magic, and the DAC, VCM and bias cells are xschem
-schematics.
+The sequencer `hodex_seq` is taken through the stock OpenROAD flow on sky130_fd_sc_hd cells and runs on DVDD,
+and every converter bench simulates its routed netlist, clock tree included, on the kit's transistor-level cells.
+The analog cells buffer its outputs on AVDD. The comparator core is drawn in Magic, and the DAC, VCM and bias
+cells are xschem schematics.
 
 ## Ports
 
@@ -64,99 +65,130 @@ DOUT changes at the rising edge that raises DONE and then holds for the whole ne
 taken at DONE's falling edge or at any time before the next DONE. The input must be settled at TOP's fall,
 5.5 clocks into the conversion (172 ns at 32 MHz).
 
-PD resets the sequencer at once. While PD is high, the bias and the VCM divider are off, DOUT reads 0 and DONE
-stays low. When PD falls, the sequencer is released two rising clock edges later and starts a conversion at
-count 0. The first conversion after release samples while the bias and VCM are still settling, and the
-sequencer gives no DONE for it. The first DONE comes about 1.04 us after PD falls and carries a good code.
+PD resets the sequencer at once: TRK, TOP and FB1 to FB3 rise, and the DAC code clears 3.5 to 5.4 ns later (ff to
+ss), after the DAC's reference switches have opened and its top-plate switches have closed (ten delay cells in the
+sequencer). PD may rise in any count, with the clock running or stopped. While PD is high, the bias and the VCM
+divider are off, DOUT reads 0 and DONE stays low. When PD falls, the sequencer is released two rising clock edges
+later and starts a conversion at count 0. The first conversion after release samples while the bias and VCM are
+still settling, and the sequencer gives no DONE for it. The first DONE comes about 1.04 us after PD falls and
+carries a good code.
 
 ## Normal operation
 
 Power the macro up as described under Power-up below, apply CLK and release PD. From then on the converter
 converts continuously, one code every 16 clocks, and DONE marks each code. For a burst we release PD, take the
 codes on DONE and raise PD again. No code needs to be thrown away, because the first conversion after release
-gives no DONE. The table below shows the codes of the eight DC inputs at typical, from the CI run at
-2046a9e (extracted comparator).
+gives no DONE. The table below shows the codes of the eight DC inputs at typical, from the CI run at 0aff3fa
+(extracted comparator).
 
 | VINP - VINN (V) | -0.990 | -0.700 | -0.333 | -0.0049 | +0.0029 | +0.250 | +0.666 | +0.985 |
 |---|---|---|---|---|---|---|---|---|
 | Ideal code | 5 | 153 | 341 | 509 | 513 | 640 | 852 | 1016 |
 | Code at tt_27C_1v80 | 4 | 153 | 341 | 509 | 513 | 640 | 853 | 1016 |
 
+## Input drive
+
+Every accuracy figure in this datasheet assumes the benches' sources: each input through 50 ohm with 2 pF at the
+pin, each reference through 10 ohm with 100 nF of board decoupling, each supply through 1 ohm with 100 nF. The
+input is sampled on the bottom plates of both DACs while TRK is high, 5.5 clocks (172 ns at 32 MHz) from the
+start of a conversion to TOP's fall. Each side samples onto its array, 0.962 of a 7.19 pF top plate at
+ss_n40C_1v62 (6.9 pF), 0.953 of 5.82 pF at tt_27C_1v80 and 0.941 of 4.65 pF at ff_85C_1v98 (the fit of the model
+in the CI run at 0aff3fa). The drive bench (`make drive`, outside CI) converts -0.990 V and then +0.985 V at
+ss_n40C_1v62, so that the second sample follows a full-scale step with the bottom plates starting from the
+references, and compares the top plates in its trial with those of a settled sample:
+
+| Source impedance at each input | 50 ohm | 600 ohm | 800 ohm | 1 kohm | 2 kohm | 3 kohm |
+|---|---|---|---|---|---|---|
+| Sample error after a full-scale step, at the top plates | 0.014 LSB | 0.23 LSB | 0.42 LSB | 0.73 LSB | 5.0 LSB | 15.6 LSB |
+
+A source of up to 800 ohm at each input keeps the error after a full-scale step within 0.5 LSB at 32 MHz. In the
+same runs each reference stayed within 0.25 mV of its source's 1.3 or 0.3 V through 10 ohm with 100 nF. These
+figures come from the drive bench on the tree of 0aff3fa (extracted comparator, other cells schematic).
+
 ## Results
 
-Every figure in the table below comes from the CI run at commit 2046a9e, which ran `signoff run` on
+Every figure in the table below comes from the CI run at commit 0aff3fa, which ran `signoff run` on
 `signoff/hodex.toml` and on `signoff/hodex_comparator.toml`. "Extracted comparator" means that the comparator
 is the Magic extraction (capacitance only) of the drawn core, while the DAC, VCM and bias cells are xschem
-schematics with estimated wire loads and the sequencer is its gate netlist on the kit's transistor-level cells.
-The converter benches hold the whole macro. The offset, decide and loops benches hold the comparator behind
-both DACs, the VCM cell and the bias cell. Where a row runs at several corners, the worst figure is given with
-its corner. The limits are the specification's, and rows marked as the project's own are added in
+schematics with estimated wire loads and the sequencer is the stock flow's routed netlist on the kit's
+transistor-level cells. The converter benches hold the whole macro. The offset, decide and loops benches hold the
+comparator behind both DACs, the VCM cell and the bias cell. Where a row runs at several corners, the worst figure
+is given with its corner. The limits are the specification's, and rows marked as the project's own are added in
 `signoff/hodex.toml` and `signoff/hodex_comparator.toml`.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | CI at 2046a9e |
-| accuracy | within 3 LSB | 1 LSB | every corner (1 LSB at each) | extracted comparator | CI at 2046a9e |
-| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | CI at 2046a9e |
-| active_power | at most 1 mW | 0.606 mW | tt_27C_1v80 | extracted comparator | CI at 2046a9e |
-| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 (1.039 us at tt and ff) | extracted comparator | CI at 2046a9e |
-| power_down_current | at most 5 uA | 0.042 uA | ff_85C_1v98 | extracted comparator | CI at 2046a9e |
-| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.325 mV | ss_n40C_1v62 | extracted comparator | CI at 2046a9e |
-| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | CI at 2046a9e |
-| storage_loop_phase_margin | at least 60 deg | 90.0 deg | ff_85C_1v98 | extracted comparator | CI at 2046a9e |
-| bias_startup | at most 1000 ns | 85.4 ns | ff_85C_1v98 | schematic (bias cell with three tail loads) | CI at 2046a9e |
-| model_sndr | at least 56 dB, -1 dBFS near 1 MHz, each of 20 DAC mismatch draws | 60.52 dB | ff_85C_1v98 (60.61 dB at tt, 60.69 dB at ss) | model fitted to the extracted comparator and schematic DAC at the corner | CI at 2046a9e |
-| model_sndr_stretch (stretch) | at least 59 dB | 60.52 dB | ff_85C_1v98 | same | CI at 2046a9e |
-| model_agreement | within 1 LSB, eight DC inputs | 0 LSB | every corner | model with its noise off against the converter with the extracted comparator | CI at 2046a9e |
-| logic_bench | 0 failures | 0 | tt_27C_1v80 (no analog corner) | RTL in Verilator and gate netlist in Icarus | CI at 2046a9e |
-| logic_reset | 0 unknown outputs | 0 | tt_27C_1v80 (no analog corner) | RTL and gate netlist in Icarus | CI at 2046a9e |
-| flow_violations | 0 | 0 | slow and fast Liberty | sequencer routed by the stock OpenROAD flow | CI at 2046a9e |
-| flow_setup_slack | at least 0 ns, 5 % derate | 0.254 ns | slow Liberty (1.601 ns at fast) | same | CI at 2046a9e |
-| flow_hold_slack | at least 0 ns, 5 % derate | 0.091 ns | slow Liberty (0.102 ns at fast) | same | CI at 2046a9e |
-| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | CI at 2046a9e |
-| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | extracted comparator | CI at 2046a9e |
-| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.047 mV | ss_n40C_1v62 and ff_85C_1v98 | extracted comparator | CI at 2046a9e |
-| alone_decision_time (own row) | at most 20 ns | 17.0 ns | ss_n40C_1v62 | extracted core alone | CI at 2046a9e |
-| alone_chain_gain (own row) | at least 67 | 151 | ss_n40C_1v62 | extracted core alone | CI at 2046a9e |
+| accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | CI at 0aff3fa |
+| accuracy | within 3 LSB | 1 LSB | every corner (1 LSB at each) | extracted comparator | CI at 0aff3fa |
+| accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | CI at 0aff3fa |
+| active_power | at most 1 mW | 0.763 mW | tt_27C_1v80 | extracted comparator | CI at 0aff3fa |
+| wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 (1.040 us at tt, 1.039 us at ff) | extracted comparator | CI at 0aff3fa |
+| power_down_current | at most 5 uA | 0.208 uA | ff_85C_1v98 | extracted comparator | CI at 0aff3fa |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.294 mV | ss_n40C_1v62 | extracted comparator | CI at 0aff3fa |
+| decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | CI at 0aff3fa |
+| storage_loop_phase_margin | at least 60 deg | 85.2 deg | tt_27C_1v80 | extracted comparator | CI at 0aff3fa |
+| bias_startup | at most 1000 ns | 101.7 ns | tt_27C_1v80 | schematic (bias cell with three tail loads) | CI at 0aff3fa |
+| model_sndr | at least 56 dB, -1 dBFS near 1 MHz, each of 20 DAC mismatch draws | 60.21 dB | ff_85C_1v98 (60.41 dB at tt, 60.54 dB at ss) | model fitted to the extracted comparator and schematic DAC at the corner | CI at 0aff3fa |
+| model_sndr_stretch (stretch) | at least 59 dB | 60.21 dB | ff_85C_1v98 | same | CI at 0aff3fa |
+| model_agreement | within 1 LSB, eight DC inputs | 0 LSB | every corner | model with its noise off against the converter's own codes, extracted comparator | CI at 0aff3fa |
+| logic_bench | 0 failures | 0 | tt_27C_1v80 (no analog corner) | RTL in Verilator and routed netlist in Icarus | CI at 0aff3fa |
+| logic_reset | 0 unknown outputs | 0 | tt_27C_1v80 (no analog corner) | RTL and routed netlist in Icarus | CI at 0aff3fa |
+| flow_violations | 0 | 0 | slow and fast Liberty | sequencer routed by the stock OpenROAD flow | CI at 0aff3fa |
+| flow_setup_slack | at least 0 ns, 5 % derate | 0.177 ns | slow Liberty (1.804 ns at fast) | same | CI at 0aff3fa |
+| flow_hold_slack | at least 0 ns, 5 % derate | 0.136 ns | fast Liberty (0.358 ns at slow) | same | CI at 0aff3fa |
+| decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | CI at 0aff3fa |
+| accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | extracted comparator | CI at 0aff3fa |
+| pd_entry_excursion (own row) | at most 0.1 V outside the rails | 0 V | every corner | extracted comparator | CI at 0aff3fa |
+| convert_excursion (own row) | at most 0.1 V outside the rails | 0.049 V | ss_n40C_1v62 (0.034 V at tt, 0.037 V at ff) | extracted comparator | CI at 0aff3fa |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.062 mV | ff_85C_1v98 | extracted comparator | CI at 0aff3fa |
+| alone_decision_time (own row) | at most 20 ns | 17.0 ns | ss_n40C_1v62 | extracted core alone, bias cell schematic | CI at 0aff3fa |
+| alone_chain_gain (own row) | at least 67 | 253 | ss_n40C_1v62 | extracted core alone, bias cell schematic | CI at 0aff3fa |
 
 The comparator offset is abs(mean) + 3 sigma of 40 fixed-seed mismatch samples, with the sample standard
-deviation. The mean and sigma are -0.020 and 0.083 mV at tt_27C_1v80, -0.041 and 0.095 mV at ss_n40C_1v62 and
--0.015 and 0.097 mV at ff_85C_1v98, which give 0.269, 0.325 and 0.305 mV. The hysteresis of every one of the
-120 samples is zero or one step of the offset search (0.047 mV). The decision time runs from the DAC edge
-to the SR latch's change of state for 250 uV beyond the measured trip point, after a full-scale trial of the
-other sign. It is 16.5 ns at tt_27C_1v80 and 16.3 ns at ff_85C_1v98. The chain gain (A alpha)^3 from the top
-plates to the latch is 233, 156 and 302 at tt, ss and ff in the decide bench. In the same CI run the drawn core
-is DRC clean and its netlists match uniquely in LVS (netgen). The core is 6424 um^2, with 593 fF of extracted
-wiring capacitance (design notes).
+deviation. The mean and sigma are -0.017 and 0.076 mV at tt_27C_1v80, -0.039 and 0.085 mV at ss_n40C_1v62 and
+-0.015 and 0.091 mV at ff_85C_1v98, which give 0.246, 0.294 and 0.287 mV. Each trip point is found to 0.047 mV
+from the comparator's own decisions after a full-scale trial of each sign, and the hysteresis of every one of the
+120 samples lies within -0.042 and +0.062 mV. The decision time runs from the DAC edge to the SR latch's change
+of state for 250 uV beyond the measured trip point, after a full-scale trial of the other sign. It is 16.5 ns at
+tt_27C_1v80 and 16.4 ns at ff_85C_1v98. The chain gain (A alpha)^3 from the top plates to the latch is 352, 251
+and 382 at tt, ss and ff in the decide bench. In the same CI run the drawn core is DRC clean and its netlists
+match uniquely in LVS (netgen), and Magic's antenna check in `make layout` finds no violation. The core is
+6424 um^2, with 594 fF of extracted wiring capacitance. PD raised in bit 4's trial at +0.985 V leaves the top
+plates and stage 1's gates within the rails at every corner (pd_entry_excursion). Through the conversions stage
+1's gates rise at most 0.049 V above AVDD, at ss in the first trials of a near-full-scale input.
 
 The model (`hodex/model.py`) is fitted at each corner by the model bench's own simulations of both DACs and the
-comparator. It converts a -1 dBFS sine of 4096 coherent samples near 1 MHz at 2 MS/s for 20 fixed-seed DAC
-mismatch draws, with the kit's MIM mismatch coefficient (0.47 % um) read from the kit's model at run time. The
-fitted figures at tt, ss and ff, referred to the input, are below. The two noise figures are estimates from
-`.noise` on the comparator in its amplify state, because ngspice has no periodic noise analysis and its devices
-are silent in transient.
+comparator, and again by each convert run at 32 MHz for the agreement. It converts a -1 dBFS sine of 4096 coherent
+samples near 1 MHz at 2 MS/s for 20 fixed-seed DAC mismatch draws, with the kit's MIM mismatch coefficient
+(0.47 % um) read from the kit's model at run time. The fitted figures at tt, ss and ff, referred to the input, are
+below. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Each is taken in the state in which it is frozen: the comparator's noise in the
+amplify state, stage 3's storage noise as fb3 opens with stages 1 and 2 already amplifying, and the top plates'
+charge noise as TOP opens. The model takes the larger of that last figure and kT/C.
 
-| Fitted at the corner (CI at 2046a9e) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+| Fitted at the corner (CI at 0aff3fa) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| comparator noise on each decision, estimate | 169 uV rms | 155 uV rms | 183 uV rms |
-| stage 3's storage noise once a sample, estimate | 7.7 uV rms | 7.9 uV rms | 8.3 uV rms |
-| top-plate capacitance, each side | 5.81 pF | 7.19 pF | 4.65 pF |
-| array share of the top plate | 0.954 | 0.963 | 0.942 |
-| residual offset without mismatch | -11 uV | -19 uV | -4 uV |
-| chain gain (A alpha)^3 | 242 | 168 | 305 |
-| lowest SNDR of 20 draws, ENOB and SFDR of that draw | 60.61 dB, 9.78, 82.5 dB | 60.69 dB, 9.79, 82.1 dB | 60.52 dB, 9.76, 82.3 dB |
+| comparator noise on each decision, estimate | 161 uV rms | 147 uV rms | 178 uV rms |
+| stage 3's storage noise once a sample, estimate | 112 uV rms | 101 uV rms | 126 uV rms |
+| top plates' charge noise as TOP opens, estimate (kT/C of both DACs) | 36 uV (40 uV) | 26 uV (31 uV) | 45 uV (49 uV) |
+| top-plate capacitance, each side | 5.82 pF | 7.19 pF | 4.65 pF |
+| array share of the top plate | 0.953 | 0.962 | 0.941 |
+| residual offset without mismatch | -7 uV | -13 uV | -3 uV |
+| chain gain (A alpha)^3 | 361 | 269 | 383 |
+| lowest SNDR of 20 draws, ENOB and SFDR of that draw | 60.41 dB, 9.74, 81.6 dB | 60.54 dB, 9.76, 82.0 dB | 60.21 dB, 9.71, 80.4 dB |
 
 With its noise off, the model gives the same eight codes as the converter on transistors at every corner (4,
 153, 341, 509, 513, 640, 853 and 1016). The logic rows come from the sequencer's self-checking bench, run in
-Verilator on the RTL from random flip-flop states and in Icarus on the gate netlist, from its reset test in
+Verilator on the RTL from random flip-flop states and in Icarus on the routed netlist, from its reset test in
 Icarus, and from the stock OpenROAD flow (sky130hd, slow and fast Liberty with a 5 % derate, the clock at 25 ns
-with a 45 % high time). The flow makes its own netlist of the RTL, and the converter's benches simulate the
-one that `logic/synth.tcl` writes.
+with a 45 % high time, no port buffers, a clock tree of clkbuf_4). The converter's benches simulate the flow's
+routed netlist.
 
 Power-down current and active power are bound at one corner each. The converter's power at the other corners
-is 0.346 mW at ss_n40C_1v62 and 1.047 mW at ff_85C_1v98 (same run, convert bench). The figures at the
-crossings of the specification's ranges, run outside CI at commit a5afbc7 on the extracted comparator (every
-row met, the same eight codes, active power 0.445 to 0.715 mW), are in `doc/crossings.md`.
+is 0.432 mW at ss_n40C_1v62 and 1.227 mW at ff_85C_1v98 (same run, convert bench). The figures at the crossings
+of the specification's ranges in `doc/crossings.md` were run outside CI at commit a5afbc7, before the bias
+current was raised and before the sequencer's code clear was delayed; they have not been run again on this
+design.
 
 ## Power by block
 
@@ -170,14 +202,15 @@ divider, the DAC's switching charge from the references and AVDD, the latch and 
 
 | Block | Found from | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|
-| comparator, three preamplifier tails | loops, extracted comparator, CI at 2046a9e | 526 uW | 285 uW | 939 uW |
-| bias | startup, schematic, CI at 2046a9e | 37 uW | 21 uW | 66 uW |
-| VCM divider, DAC from the references, latch and switch drivers | by difference | 43 uW | 40 uW | 42 uW |
-| total from AVDD and the references | convert, extracted comparator, CI at 2046a9e | 606 uW | 346 uW | 1047 uW |
+| comparator, three preamplifier tails | loops, extracted comparator, CI at 0aff3fa | 672 uW | 364 uW | 1111 uW |
+| bias | startup, schematic, CI at 0aff3fa | 48 uW | 26 uW | 86 uW |
+| VCM divider, DAC from the references, latch and switch drivers | by difference | 43 uW | 42 uW | 30 uW |
+| total from AVDD and the references | convert, extracted comparator, CI at 0aff3fa | 763 uW | 432 uW | 1227 uW |
 
-The tail current is 97, 59 and 158 uA a stage at tt, ss and ff. It follows the constant-gm bias, which is why
-the fast corner takes more than 1 mW while the row, bound at typical, is met. No run measures the sequencer's
-power from DVDD.
+The tail current is 124, 75 and 187 uA a stage at tt, ss and ff. It follows the constant-gm bias, which is why
+the fast corner takes more than 1 mW while the row, bound at typical, is met. The bias current was raised by a
+third so that stage 1's self-bias (1.15, 1.19 and 1.10 V) leaves its gates within 0.1 V of AVDD in a full-scale
+trial at ss. No run measures the sequencer's power from DVDD.
 
 ## Power-up
 
@@ -187,49 +220,49 @@ transmission gates into their AVDD wells, and the source would then feed AVDD, a
 switches and their gate drivers sit in wells on VREFP, so the references alone feed nothing into AVDD. The
 benches apply the references from t = 0, before AVDD, which is the harder order, and the input after AVDD.
 
-After PD falls, the bias is up within 85 ns at every corner (bias_startup), and the VCM divider is boosted for
-about 0.3 us to charge the top-plate load. The first conversion after release gives no DONE, and the first DONE,
-about 1.04 us after release, carries a code within 3 LSB at every corner (wake_up).
+After PD falls, the bias is up within 102 ns at tt, 96 ns at ss and 77 ns at ff (bias_startup), and the VCM
+divider is boosted for about 0.3 us to charge the top-plate load. The first conversion after release gives no
+DONE, and the first DONE, about 1.04 us after release, carries a code within 3 LSB at every corner (wake_up).
 
 ![Wake-up from power-down](hodex_wake.png)
 
-The wake-up plot shows the wake run at its worst corner, ss_n40C_1v62, from the CI run at 2046a9e (extracted
-comparator). DVDD comes up with PD high, PD falls at 0.5 us, and every code from the first DONE on is one LSB
-from ideal for VINP - VINN = -0.333 V.
+The wake-up plot shows the wake run at its worst corner, ss_n40C_1v62, from the CI run at 0aff3fa (extracted
+comparator). DVDD comes up with PD high, PD falls at 0.5 us, and every code from the first DONE on equals the
+ideal code, 341, for VINP - VINN = -0.333 V.
 
 ## 2.5 MS/s mode
 
 With a 40 MHz clock the same 16-clock sequence gives 2.5 MS/s. The convert bench at tt_27C_1v80 and 40 MHz
-gives all eight codes within 1 LSB (the stretch row accuracy_40mhz) and 0.614 mW, in the CI run at 2046a9e
+gives all eight codes within 1 LSB (the stretch row accuracy_40mhz) and 0.771 mW, in the CI run at 0aff3fa
 with the extracted comparator. This mode is specified at typical only, and no other corner has been run at
 40 MHz.
 
 ## Main curves
 
 Every plot is drawn by `doc/plots.py` from a signoff build folder. The committed plots come from the CI run at
-2046a9e, made by `make plots RUN=<its build folder> RUN_NAME="CI at 2046a9e"`.
+0aff3fa, made by `make plots RUN=<its build folder> RUN_NAME="CI at 0aff3fa"`.
 
 ![Model spectrum](hodex_spectrum.png)
 
 The spectrum of the model's draw with the lowest SNDR at the corner with the lowest SNDR, ff_85C_1v98, from the
-model bench of the CI run at 2046a9e (model fitted to the extracted comparator and the schematic DAC). The
+model bench of the CI run at 0aff3fa (model fitted to the extracted comparator and the schematic DAC). The
 comparator noise in it is an estimate from `.noise`.
 
 ![Codes of the eight DC inputs](hodex_codes.png)
 
 The codes of the eight DC inputs against the ideal transfer, with each error in LSB below, for every convert
-run of the CI run at 2046a9e (extracted comparator). The three corners run at 32 MHz and 50 % duty, and the
+run of the CI run at 0aff3fa (extracted comparator). The three corners run at 32 MHz and 50 % duty, and the
 duty and 40 MHz runs are marked. The dashed lines are the 3 LSB limit.
 
 ![Comparator offset](hodex_offset.png)
 
 The residual input offset of the 40 mismatch samples at ss_n40C_1v62, the corner with the largest
-abs(mean) + 3 sigma, from the offset bench of the CI run at 2046a9e (extracted comparator). The shaded band is
+abs(mean) + 3 sigma, from the offset bench of the CI run at 0aff3fa (extracted comparator). The shaded band is
 mean +/- 3 sigma. The limit of 2.0 mV lies far outside the axis.
 
 ![Layout of the comparator core](hodex_comparator_layout.png)
 
-The drawn comparator core (`layout/hodex_comparator.tcl`), plotted by `doc/layout_plot.py` from the GDS of
-`make layout`. The layout scripts have changed only in a comment since the plot was made, so it is the layout
-that the CI run at 2046a9e extracted. The three identical preamplifier stages are stacked under the latch, each
-with its load resistors at the top, its input pair in the middle column and its two storage capacitors below.
+The drawn comparator core (`layout/hodex_comparator.tcl`), plotted by `doc/layout_plot.py` from the GDS that
+`make layout` wrote in the CI run at 0aff3fa. The three identical preamplifier stages are stacked under the latch,
+each with its load resistors at the top, its input pair in the middle column, its two storage capacitors below
+and the antenna diode on its FB line beside the FB buffers.

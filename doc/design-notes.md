@@ -12,6 +12,15 @@ once VBN is up.
 **Bias mismatch too large.** startup with 12 mismatch samples at tt_27C_1v80: sigma of the bias current was 9 %.
 The mirror and the K = 4 pair were small. Larger M1 to M4 brought it to 4.4 %.
 
+**Stage 1's gates rose above AVDD in full-scale trials at the slow corner.** convert at ss_n40C_1v62 (extracted
+comparator) read 0.141 V from PD release on: in the MSB trial of a near-full-scale input each top plate moves by
+about 0.47 V, and stage 1's gate, stored at its self-bias of 1.29 V, follows it to 1.76 V with AVDD at 1.62 V.
+A scratch copy of decide that printed the gates' largest rise over AVDD gave 0.130 V at ss with the bias
+resistor at L = 28.6 um, 0.067 V at 26.1 um and 0.036 V at 25 um. The bias resistor is now 25 um: 31 % more tail
+current (75, 124 and 187 uA a stage at ss, tt and ff in the loops bench), self-bias 1.19, 1.15 and 1.10 V, chain
+gain 251 at ss against 156, and the same decision times. In the CI run at 0aff3fa convert reads 0.034, 0.049
+and 0.037 V at tt, ss and ff, and 0.763 mW at tt.
+
 ## Common mode
 
 **VCM too slow after power-down.** A scratch DAC check at ss_n40C_1v62: the plain 140 kohm divider, loaded by
@@ -80,6 +89,19 @@ won. The CI run at commit 2046a9e took 3555 s, 3260 s of it in the spec check: t
 each, the six convert runs at 780 to 926 s now that the deck runs at reltol 3e-4, the three agree runs at 782 to
 885 s (each one a whole convert run), and the wake runs at 426 to 481 s; the planted faults took 252 s.
 
+**Converter runs cost the CI more than two cores allow.** The CI run at b867a69 spent about 17,200 s over its run
+folders. Convert is now one command bench that fits the model at its corner from its own block runs (the agree
+bench, which ran the same eight conversions again, is gone), the run ends 3 clocks into the tenth conversion,
+wake runs four conversions instead of five, and the offset and decide searches place their trials from the latch
+input's linear level (see the comparator notes). Where a converter run's time goes, from a tt run replayed in
+parts: the whole converter 556 s, the sequencer alone 232 s, the analog cells alone 114 s; each iteration costs
+both parts, and the sequencer is about 70 % of it. A 10 ns maximum step, more iterations a step and gear
+integration did not help; device bypass (`bypass=1`) took a quarter off convert and a fifth off wake with the same
+codes, t_wake_us and power within 0.02 % at tt, ss and ff, but moved the power-down leakage of pd by a fifth, so pd
+runs without it. reltol stays 3e-4: at 1e-3 the routed sequencer no longer missed a clock edge at ff, but the code
+of -0.990 V at ss moved from 4 to 5 (its LSB decision sees about 35 mV at the latch). The times are in
+`doc/simulation.md`.
+
 ## Model
 
 **Large steps read the top plate's parasitics as bit weight.** The first model bench at tt_27C_1v80 stepped
@@ -112,6 +134,16 @@ with its input and gave exactly the model's codes. The convert deck now runs at 
 note on a conversion of 15 clocks), which takes 13 to 14 minutes a corner against 9 to 11 at 1e-3; agree_lsb is
 then 0 at all three corners. The convert figures of the CI run at 814f40a were made at 1e-3, so its codes at the
 slow corner may carry these errors.
+
+**Stage 3's storage noise was taken in the wrong state.** model_noise.sp closed fb1, fb2 and fb3 together, but
+fb3 opens half a clock after fb2: stages 1 and 2 then amplify, and stage 3's storage capacitors freeze A1 A2 times
+stage 1's noise. Taken with fb3, TOP and TRK on and fb1, fb2 off, and referred to the input by the gain of stages 1
+and 2 (30.4 at ss, not the 27.2 to stage 3's gates), it reads 115, 104 and 128 uV at tt, ss and ff against 7.7,
+7.9 and 8.3 uV (model bench, schematic DAC and extracted comparator, before the bias change). The top plate's
+charge noise with every loop open reads below kT/C (a MOS switch is quieter than a resistor of its size), so the
+model keeps kT/C. The lowest SNDR of 20 draws fell from 60.61, 60.69 and 60.52 dB to 60.36, 60.51 and 60.18 dB.
+A hand run of the fit also used another ngspice behaviour than signoff's (VBN 0.859 V against 0.840 V at ss):
+each deck that hodex.blocks writes now runs with the kit's `.spiceinit` in its folder.
 
 ## Sequencer
 
@@ -161,6 +193,25 @@ race. The same run at reltol 1e-4 and at 3e-4 counts every clock (4.6 min at 1e-
 thread), so the miss came from the solver's tolerance on the flip-flop's internal nodes. Convert and wake now
 run at reltol 3e-4, and `hodex.post` fails a run in which any conversion between two DONE pulses takes another
 number of clocks than the rest (it fails both raw files of that CI run at ff_85C_1v98 and passes the others).
+
+**PD in a trial kicked the floating top plates.** pd with PD raised half-way through bit 4's trial at +0.985 V, at
+ss_n40C_1v62: TOPP fell to -0.167 V and stage 1's gate rose to 2.081 V (0.461 V outside the rails). The reset
+cleared the code 1.16 ns after PD while TRK rose at 1.47 ns, and the DAC's C phase ended only 2.59 ns after PD:
+the bottom plates left their references with the top plates floating. The code's clear now comes through ten delay
+cells, and the code holds at clock edges while the reset is asserted. With the flow's default clock tree the code
+then moves 5.39 ns after PD, against 2.61 ns for C_G and 2.41 ns for the top-plate switches' gate, and the
+excursion reads 0 at ss and ff. Four delay cells gave 2.71 ns, too close to C_G's fall.
+
+**The flow took the delay cells apart.** With set_dont_touch on the delay instances the resizer stopped with
+RSZ-3006 (no buffer could go before the chain's first load), and a netlist that skipped the flow's synthesis lost
+nine of the ten cells to remove_buffers. The nets inside the chain are kept instead, and the flow check fails
+unless the routed netlist holds every delay cell that the RTL asks for.
+
+**The routed sequencer costs more to simulate.** The sequencer alone, 3 us at tt, one thread, three runs at once:
+84 s for the Yosys netlist (106 cells), 143 s for the flow's routed netlist (157 cells, its clock tree of five
+clkbuf_16 included), 119 s for the Yosys netlist taken through the flow. Small clock buffers (CTS_BUF_LIST
+clkbuf_4) saved 7 %, and an area-driven synthesis gave 176 cells. The converter simulates the flow's netlist as it
+comes.
 
 ## Comparator
 
@@ -226,6 +277,13 @@ offset run at ss, -40 C with the passives low gives the same trip point and a la
 strobe (against -48 mV at 1e-3); 3e-4 costs 1.4 times the run time, 1e-4 2.5 times. The offset and decide benches
 run at 3e-4.
 
+**The offset search spent 14 of its 16 cycles halving.** Each sample simulated 4.53 us at about 15 s a
+microsecond. The two warm-up cycles now run at +0.25 and -0.25 mV, and the latch input just before their strobes
+gives the chain gain and each search's first trial; each decision then bounds the latch's own threshold, and a
+search ends when its own decisions of both signs lie 0.047 mV apart, the same resolution as before. A sample needs
+4 to 6 measured cycles (1.96 us, 24 to 29 s at tt and ss), with the same trip points within a step; decide uses
+the same search.
+
 ## Layout
 
 **The single-row input pair was not mirror-equal.** The first stage layout had A B B A fingers with dummies at
@@ -250,3 +308,7 @@ takes its probes as E-source outputs at its own level.
 0.15 ns (the reset has half a clock). The SR latch's four pull-up pfets at L=1.8 take it from 17.0 to 25.8 ns at
 ss_n40C_1v62 on the extracted core, with the search still bracketing; the latch script places that row's columns
 from the pull-ups' length, so the fault draws cleanly.
+
+**The FB lines broke the antenna rule.** Magic's antennacheck on the drawn core gave a ratio of 773.58 against the
+kit's 400 on each metal4 FB line, which ends only on its stage's buffer gates (0.255 um2). A 0.45 x 0.9 um
+diode on FB beside the buffers, in the schematic too, clears it, and `make layout` now fails on any violation.

@@ -37,7 +37,7 @@ module hodex_seq (
   // The reset raises trk, top and fb1..fb3 at once, but the DAC takes about 1.7 ns at ss from TRK to open its
   // reference switches and close its top-plate switches, against three gate delays from a code line. A code
   // cleared with the reset would move the bottom plates while the top plates float, so its clear comes through
-  // ten delay cells (about 3.4 ns at ss), and the code holds at clock edges while the reset is asserted.
+  // ten delay cells (4.2 ns at ss), and the code holds at clock edges while the reset is asserted.
   localparam int CLEAR_DELAYS = 10;
   logic [CLEAR_DELAYS:0] clear_chain;
   logic                  code_rst_n;

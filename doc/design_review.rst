@@ -241,8 +241,9 @@ full-scale step) belongs to the drawn DAC and is not in this round's table yet.
        at every corner. The pd bench prints the largest excursion of TOPP, TOPN and stage 1's gates
        outside AVSS..AVDD from PD's rise to its end, and the convert bench the same over its whole run.
      - own rows pd_entry_excursion and convert_excursion, at most 0.1 V, every corner; pytest cases on
-       the pd stand-in. convert_excursion first read 0.141 V at ss, from stage 1's gates in full-scale
-       trials: the bias resistor went from 28.6 to 25 um to lower the stages' self-bias (design notes) (either rail, before and after PD's rise)
+       the pd stand-in (either rail, before and after PD's rise). convert_excursion first read 0.141 V
+       at ss, from stage 1's gates in full-scale trials: the bias resistor went from 28.6 to 25 um to
+       lower the stages' self-bias (design notes)
    * - R4-3
      - The metal4 FB1, FB2 and FB3 lines ended only on each stage's FB buffer gates (0.255 um2): Magic's
        antennacheck gave a ratio of 773.58 against the kit's 400 on each, and signoff's analog check runs

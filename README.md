@@ -81,18 +81,18 @@ Two commands matter:
     make check    # builds everything, runs the Python tests and signoff run on every configuration in signoff/
 
 `make check` is the test command that CI (`.ci/run`) calls. Other targets: `make corners` (every transistor bench
-at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists`
-and `make seq` (the build steps; `make seq` runs the stock OpenROAD flow on the sequencer and turns its routed
-netlist into SPICE), `make layout` (the comparator core drawn by Magic in batch into `build/layout`, then Magic's
-antenna check on it, which fails on any violation), `make pex` (its extracted netlist, then the alone, decide, loops and one nominal offset run on it
-at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`, as the logic bench runs
-them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the startup, loops,
-decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside CI, one
-target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make plots
-RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder, `PLOTS` picking some of spectrum,
-codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr`
-(then the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG), and `make drive`
-(the sample after a full-scale input step at ss_n40C_1v62 against the source impedance, outside CI).
+at every corner), `make mc` (40 fixed-seed mismatch samples of the comparator at each corner), `make netlists` and
+`make seq` (the build steps; `make seq` runs the stock OpenROAD flow on the sequencer and turns its routed netlist
+into SPICE), `make layout` (the comparator core drawn by Magic in batch into `build/layout`, then Magic's antenna
+check on it, which fails on any violation), `make pex` (its extracted netlist, then the alone, decide, loops and
+one nominal offset run on it at typical), `make logic` (the sequencer's bench and reset test, `make logic-bench`,
+as the logic bench runs them, then the stock OpenROAD flow, `make flow`, into `build/flow`), `make crossings` (the
+startup, loops, decide, offset, pd, wake and convert benches at the specification's four crossing corners, outside
+CI, one target a run, so that `make -j 8 crossings` runs eight at once; figures in `doc/crossings.md`), `make
+plots RUN=DIR RUN_NAME=NAME` (the datasheet's plots from a signoff build folder, `PLOTS` picking some of spectrum,
+codes, offset and wake), `make model` (the model bench at each corner, its figures printed) and `make sndr` (then
+the spectrum of the worst corner, printed and written to `build/sndr` as CSV and PNG), and `make drive` (the
+sample after a full-scale input step at ss_n40C_1v62 against the source impedance, outside CI).
 
 The project needs these tools on PATH: `signoff`, the project's sign-off command, which judges every row against
 the specification's locked limits (only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means

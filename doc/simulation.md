@@ -110,10 +110,10 @@ At 55 % duty two codes moved by one LSB: +0.250 V lies exactly on the edge betwe
 setting. err_max_lsb stays 1 everywhere, agree_lsb 0, t_wake_us within 0.2 ns and the power within 0.06 %, so
 convert and wake take the setting. The power-down leakage halved, so pd keeps the default.
 
-reltol stays at 3e-4 in convert and wake. With the routed sequencer at 1e-3 (no bypass; tt and ss on the tree of a072aff, ff on that of 692341a) no
-flip-flop missed a clock edge at ff_85C_1v98, where the Yosys netlist had missed one, but the code of -0.990 V at
-ss_n40C_1v62 moved from 4 to 5: that input lies 0.12 LSB above a code edge, and its LSB decision sees about 35 mV
-at the latch input.
+reltol stays at 3e-4 in convert and wake. With the routed sequencer at 1e-3 (no bypass; tt and ss on the tree of
+a072aff, ff on that of 692341a) no flip-flop missed a clock edge at ff_85C_1v98, where the Yosys netlist had
+missed one, but the code of -0.990 V at ss_n40C_1v62 moved from 4 to 5: that input lies 0.12 LSB above a code
+edge, and its LSB decision sees about 35 mV at the latch input.
 
 | Corner | Codes at 3e-4 | Codes at 1e-3 | Power at 3e-4 / 1e-3 | Time at 3e-4 / 1e-3 |
 |---|---|---|---|---|

@@ -118,9 +118,11 @@ The DAC is set at the rising clock edge and the latch is strobed at the falling 
 the comparator's amplify time. That is why the duty cycle is bounded: the decide and convert benches also run at
 45 and 55 % (rows decision_time_duty and accuracy_duty of `signoff/hodex.toml`).
 
-Power-up: AVDD and DVDD first with PD high, then the references and the input, then PD low. The benches apply the
-references before AVDD, the harder order; the VREFP switches and their gate drivers sit on VREFP, so a reference
-present before AVDD feeds no AVDD well.
+Power-up: AVDD and DVDD first with PD high, then the references, then the input, then PD low. Keep each input
+below VREFP plus a diode drop whenever it is present, power-down included, because an input above it
+forward-biases the VREFP switches' diffusions into their wells, as an input above AVDD does into the AVDD wells.
+The benches apply the references before AVDD, the harder order; the VREFP switches and their gate drivers sit on
+VREFP, so a reference present before AVDD feeds no AVDD well.
 
 ### Changes to the plan's block ports
 

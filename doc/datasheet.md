@@ -214,11 +214,14 @@ trial at ss. No run measures the sequencer's power from DVDD.
 
 ## Power-up
 
-Bring up AVDD and DVDD first, with PD held high. Then apply the references and the input, and release PD last.
-An input held at up to 1.3 V while AVDD is below about 0.7 V forward-biases the p+ diffusions of the input
-transmission gates into their AVDD wells, and the source would then feed AVDD, a latch-up risk. The VREFP
-switches and their gate drivers sit in wells on VREFP, so the references alone feed nothing into AVDD. The
-benches apply the references from t = 0, before AVDD, which is the harder order, and the input after AVDD.
+Bring up AVDD and DVDD first, with PD held high. Then apply the references, then the input, and release PD
+last. An input held at up to 1.3 V while AVDD is below about 0.7 V forward-biases the p+ diffusions of the input
+transmission gates into their AVDD wells, and the source would then feed AVDD, a latch-up risk. In the same way,
+each input must stay below VREFP plus a diode drop whenever it is present, power-down included. The input gates
+are on while PD is high, so the bottom plates follow the input, and an input above that level forward-biases the
+p+ drains of the VREFP switches into their VREFP wells and feeds the VREFP pin. The VREFP switches and their gate
+drivers sit in wells on VREFP, so the references alone feed nothing into AVDD. The benches apply the references
+from t = 0, before AVDD, which is the harder order, and the input after AVDD.
 
 After PD falls, the bias is up within 102 ns at tt, 96 ns at ss and 77 ns at ff (bias_startup), and the VCM
 divider is boosted for about 0.3 us to charge the top-plate load. The first conversion after release gives no

@@ -17,7 +17,7 @@ extraction of the drawn core, the other analog cells as schematics and the seque
 | DR-7 | measured time of each bench and of the whole CI | `doc/simulation.md`: in the CI run at 0aff3fa convert 371 s a run (median), wake 212 s, pd 257 s, offset 23 s a sample, decide 35 s, model 29 s, the planted faults 511 s in all; 7513 s of simulation and 1386 s for the whole CI |
 | DR-8 | loops prints the self-bias level and tail current at each corner | tail 124, 75 and 187 uA, self-bias 1.15, 1.19 and 1.10 V at tt, ss and ff; phase margin 85.2 deg at worst (tt) |
 | DR-9 | convert and offset at ss_n40C_1v62 (cap high) and ff_85C_1v98 (cap low) | both run at both corners and are met |
-| DR-10 | datasheet power-up section | met: the power-up section of `doc/datasheet.md` states the order (AVDD and DVDD with PD high, then the references and the input, then PD release); the VREFP switches and their gate drivers sit on VREFP, and every converter and comparator bench applies the references before AVDD |
+| DR-10 | datasheet power-up section | met: the power-up section of `doc/datasheet.md` states the order (AVDD and DVDD with PD high, then the references, then the input, then PD release); the VREFP switches and their gate drivers sit on VREFP, and every converter and comparator bench applies the references before AVDD |
 | R2-1 | offset and decide on the extracted comparator in the analog configuration | met: hodex_comparator has its layout key in `signoff/hodex.toml`, so every row runs on its extraction (figures under DR-1 and DR-2); `signoff/hodex_comparator.toml` ends SIGNOFF PASS (DRC, LVS, extraction, alone rows) |
 | R2-2 | CLK duty range 45 to 55 %, convert and decide at both ends | met on the extracted comparator: decision_time_duty 18.5 ns at worst (ss, 55 %), accuracy_duty 1 LSB at worst (ss, 45 and 55 %) |
 | R3-1 | offset: a full-scale pre-trial before every search trial, a search after each sign, hysteresis_mv as the own row comparator_hysteresis | met: hysteresis within -0.042 and +0.062 mV in all 120 samples, each trip point found to 0.047 mV; the 1 fF from Q to stage 1's gate, run once outside CI in a copy, read hysteresis_mv = -9.09 with the earlier search (design notes) |

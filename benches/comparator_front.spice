@@ -12,9 +12,13 @@ Crefn vrefn 0 100n
 * front end
 xbias avdd 0 pd vbn hodex_bias
 xvcm avdd 0 vrefp vrefn pd vcm hodex_vcm
-xdacp avdd 0 vinp vrefp vrefn vcm topp trk top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdum hodex_cdac
-xdacn avdd 0 vinn vrefp vrefn vcm topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndum hodex_cdac
+xdacp avdd 0 vinp vrefp vrefn vcmp topp trk top p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pdum hodex_cdac
+xdacn avdd 0 vinn vrefp vrefn vcmn topn trk top n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 ndum hodex_cdac
 xdut avdd_cmp 0 vbn topn topp fb1 fb2 fb3 lat q qb hodex_comparator
+
+* each DAC's VCM port through an ammeter: the model's tracking run integrates the top-plate switch current
+Vvcmp vcm vcmp 0
+Vvcmn vcm vcmn 0
 
 * top-plate routes, as in the converter netlist
 cw_topp topp 0 8f

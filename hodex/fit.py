@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from hodex import blocks
-from hodex.model import BITS, DUMMY, Converter, Dac, ktc_noise
+from hodex.model import BITS, DUMMY, Converter, Dac, Tracking, ktc_noise
 from hodex.raw import RawFileError, read_traces
 
 # P code and P dummy in each half window of model_dac.sp; window 0 is the rest at code 512 before t1.
@@ -124,6 +124,7 @@ class Fit:
     model: Converter
     sigma: np.ndarray  # each DAC capacitor's relative mismatch sigma, D9..D0 then the dummy
     figures: dict  # name: (value, unit, note)
+    tracking: Tracking | None = None  # the sampling network at the model bench's tone
 
 
 def dac_levels(raw, found):

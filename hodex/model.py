@@ -14,6 +14,14 @@ where n_top is the noise that the top plates' charge keeps from the release of t
 (at least sqrt(kT/C_total) of each plate), n_storage the noise that stage 3's storage capacitors keep from
 the release of its loop, both frozen once a sample, and n_comparator is drawn anew for every decision. The
 three noise figures are estimates from .noise, referred to the comparator's input.
+
+V_in is the input as the bottom plates sampled it. For a sine of amplitude A at the tone where the sampling
+network was simulated, the sample at the source's phase theta is
+
+    V_inp - V_inn = A sin(theta) + e(theta),      e(theta) = Re sum_h c_h exp(j h theta),  h >= 2
+
+where e is what the top plates' charge keeps beyond the sine, each harmonic of the tone with its own phase.
+The fundamental's own gain and lag are left out, since they change no SNDR.
 """
 from dataclasses import dataclass, replace
 
@@ -56,6 +64,23 @@ class Converter:
     def input_referred(self, volts):
         """A voltage at the comparator's input, referred to VINP - VINN."""
         return volts / (0.5 * (self.p.alpha + self.n.alpha))
+
+
+@dataclass(frozen=True)
+class Tracking:
+    """The sampling network at one tone: c_h of e(theta) for h = 0, 1, 2, ... (c_0 = c_1 = 0), and the rms of
+    the tracked error that no harmonic holds, all in V of VINP - VINN."""
+    frequency: float
+    amplitude: float
+    harmonics: np.ndarray
+    residual: float
+
+    def error(self, amplitude, phase):
+        """e(theta) at each phase; the harmonics hold for the simulated amplitude alone."""
+        if not np.isclose(amplitude, self.amplitude, rtol=1e-6, atol=0):
+            raise ValueError(f"the sampling network was simulated at {self.amplitude:g} V, not {amplitude:g} V")
+        order = np.arange(len(self.harmonics))
+        return np.real(np.exp(1j * np.outer(np.asarray(phase, dtype=float), order)) @ self.harmonics)
 
 
 def ktc_noise(dac, temperature):
@@ -129,8 +154,11 @@ def draw(model, sigma, seed):
     return replace(model, p=with_mismatch(model.p, sigma, rng), n=with_mismatch(model.n, sigma, rng))
 
 
-def sine_inputs(amplitude, cycles, count, vcm_in=0.8):
-    """VINP, VINN of a differential sine of the given peak amplitude (V), coherent over count samples."""
+def sine_inputs(amplitude, cycles, count, vcm_in=0.8, tracking=None):
+    """VINP, VINN of a differential sine of the given peak amplitude (V), coherent over count samples; with
+    tracking, as the sampling network samples them."""
     phase = 2 * np.pi * cycles * np.arange(count) / count
     vdiff = amplitude * np.sin(phase)
+    if tracking is not None:
+        vdiff = vdiff + tracking.error(amplitude, phase)
     return vcm_in + vdiff / 2, vcm_in - vdiff / 2

@@ -1,13 +1,15 @@
-"""Command bench model: the DAC and comparator simulated at signoff's corner, then the model's SNDR.
+"""Command bench model: the DAC, comparator and sampling network simulated at signoff's corner, then the
+model's SNDR.
 
     python3 -m hodex.model_bench
 """
 import sys
 import time
+from dataclasses import replace
 
 import numpy as np
 
-from hodex import blocks, fit
+from hodex import blocks, fit, tracking
 from hodex.model import convert, draw, sine_inputs
 from hodex.sndr import SpectrumError, coherent_bin, spectrum, worst
 
@@ -16,13 +18,31 @@ COUNT = 4096
 FIN = 1e6
 LEVEL_DBFS = -1.0
 FULL_SCALE = 1.0  # V peak differential: VREFP - VREFN
+AMPLITUDE = FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
 DRAWS = 20
+
+
+def tone():
+    """The coherent sine's cycles in the record, and its frequency."""
+    cycles = coherent_bin(FIN, FS, COUNT)
+    return cycles, cycles / COUNT * FS
+
+
+def with_tracking(fitted, sampling, figures):
+    """The fit with the sampling network's error; what its harmonics do not hold joins the top plates' noise."""
+    model = fitted.model
+    residual = sampling.residual * 0.5 * (model.p.alpha + model.n.alpha)
+    model = replace(model, top_noise=float(np.hypot(model.top_noise, residual)))
+    return replace(fitted, model=model, figures=fitted.figures | figures, tracking=sampling)
 
 
 def sndr_draws(fitted, draws=DRAWS):
     """The spectrum of the sine at each mismatch draw; draw k takes seed k for its DAC and 1000 + k for noise."""
-    cycles = coherent_bin(FIN, FS, COUNT)
-    vinp, vinn = sine_inputs(FULL_SCALE * 10 ** (LEVEL_DBFS / 20), cycles, COUNT)
+    cycles, frequency = tone()
+    if fitted.tracking is not None and not np.isclose(fitted.tracking.frequency, frequency, rtol=1e-9, atol=0):
+        raise SpectrumError(f"the sampling network was simulated at {fitted.tracking.frequency:.7g} Hz, "
+                            f"not at the tone's {frequency:.7g} Hz")
+    vinp, vinn = sine_inputs(AMPLITUDE, cycles, COUNT, tracking=fitted.tracking)
     spectra = []
     for seed in range(1, draws + 1):
         drawn = draw(fitted.model, fitted.sigma, seed)
@@ -48,6 +68,7 @@ def main():
     try:
         corner = blocks.Corner.from_environment()
         fitted = fit.fit(corner)
+        fitted = with_tracking(fitted, *tracking.run(corner, tone()[1], AMPLITUDE, fitted.model.lsb))
         spectra = sndr_draws(fitted)
     except (blocks.SimulationError, SpectrumError) as error:
         print(f"model bench: {error}", file=sys.stderr)

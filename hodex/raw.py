@@ -20,8 +20,9 @@ def read_traces(path, names):
         available = {name.lower(): name for name in raw.get_trace_names()}
         traces = {"time": np.abs(raw.get_trace("time").get_wave())}
         for name in names:
-            # node voltages are written as v(name), other vectors by their own name
-            key = next((k for k in (name.lower(), f"v({name.lower()})") if k in available), None)
+            # node voltages are written as v(name), currents as i(name), other vectors by their own name
+            key = next((k for k in (name.lower(), f"v({name.lower()})", f"i({name.lower()})") if k in available),
+                       None)
             if key is None:
                 raise RawFileError(f"{path}: no trace {name}")
             traces[name] = np.real(raw.get_trace(available[key]).get_wave())

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from hodex.codes import ideal_code
-from hodex.model import (BOLTZMANN, Dac, convert, draw, ideal, ktc_noise, mismatch_sigma, sine_inputs,
+from hodex.model import (BOLTZMANN, Dac, Tracking, convert, draw, ideal, ktc_noise, mismatch_sigma, sine_inputs,
                           with_mismatch)
 from hodex.sndr import spectrum
 
@@ -57,6 +57,19 @@ def test_one_mistyped_bit_costs_sndr():
     units = np.array([512, 256, 112, 64, 32, 16, 8, 4, 2, 1, 1], dtype=float)
     slipped = replace(model, p=Dac(units / 1024, model.p.c_total), n=Dac(units / 1024, model.n.c_total))
     assert sine_sndr(slipped, noise=False) < 50
+
+
+def test_sampling_error_of_a_known_third_harmonic():
+    # -50 dBc of third harmonic on the sampled sine: with quantisation, -10 log10(10^-6.095 + 10^-5) = 49.66 dB
+    amplitude = 10 ** (-1 / 20)
+    third = amplitude * 10 ** (-50 / 20) * np.exp(0.4j)
+    sampling = Tracking(CYCLES / COUNT * FS, amplitude, np.array([0, 0, 0, third]), 0.0)
+    vinp, vinn = sine_inputs(amplitude, CYCLES, COUNT, tracking=sampling)
+    phase = 2 * np.pi * CYCLES * np.arange(COUNT) / COUNT
+    assert vinp - vinn == pytest.approx(amplitude * np.sin(phase) + np.real(third * np.exp(3j * phase)), abs=1e-12)
+    assert vinp + vinn == pytest.approx(np.full(COUNT, 1.6), abs=1e-12)
+    codes = convert(ideal(alpha=1.0), vinp, vinn, noise=False)
+    assert spectrum(codes, CYCLES, FS).sndr_db == pytest.approx(49.66, abs=0.15)
 
 
 def test_ktc_of_one_top_plate():

@@ -6,7 +6,8 @@ import pytest
 
 from hodex import model_bench
 from hodex.fit import Fit
-from hodex.model import ideal
+from hodex.model import Tracking, ideal
+from hodex.sndr import SpectrumError
 
 LSB = 2.0 / 1024
 SIGMA = np.full(11, 0.002)
@@ -41,3 +42,23 @@ def test_draws_take_the_seeds_one_to_n(monkeypatch):
     monkeypatch.setattr(model_bench, "draw", lambda model, sigma, seed: seeds.append(seed) or draw(model, sigma, seed))
     assert len(model_bench.sndr_draws(fitted(SIGMA))) == 20
     assert seeds == list(range(1, 21))
+
+
+def test_tracking_error_and_residual_reach_the_conversions():
+    # the residual joins the top plates' noise at the comparator's input, times the array's share
+    cycles, frequency = model_bench.tone()
+    amplitude = model_bench.AMPLITUDE
+    third = Tracking(frequency, amplitude, np.array([0, 0, 0, amplitude * 10 ** (-50 / 20)]), 1e-3)
+    base = Fit(replace(ideal(alpha=0.9, c_total=1.0), top_noise=0.5e-3), np.zeros(11), {"a": (1, "", "")})
+    joined = model_bench.with_tracking(base, third, {"track_sinad_db": (49.0, "dB", "")})
+    assert joined.model.top_noise == pytest.approx(np.hypot(0.5e-3, 0.9e-3), rel=1e-9)
+    assert set(joined.figures) == {"a", "track_sinad_db"}
+    assert cycles == 2047 and frequency == pytest.approx(999512, abs=1)
+    quiet = replace(joined, model=replace(joined.model, top_noise=0.0))
+    assert [result.sndr_db for result in model_bench.sndr_draws(quiet, draws=2)] == pytest.approx([49.66] * 2, abs=0.2)
+
+
+def test_tracking_at_another_tone_is_refused():
+    sampling = Tracking(1e6, model_bench.AMPLITUDE, np.zeros(4, dtype=complex), 0.0)
+    with pytest.raises(SpectrumError, match="simulated at"):
+        model_bench.sndr_draws(replace(fitted(), tracking=sampling), draws=1)

@@ -138,8 +138,8 @@ VREFP, so a reference present before AVDD feeds no AVDD well.
 | `xschem/` | leaf cells (schematics and symbols); `hodex_cdac.sch` is written by `hodex_cdac_gen.py` |
 | `netlist/` | `hodex_adc.spice`, the converter above the leaf cells |
 | `rtl/`, `logic/` | the sequencer, the gate-netlist-to-SPICE generator, its self-checking bench (`tb_hodex_seq.sv`) and reset test (`tb_hodex_seq_reset.sv`) with `bench.sh`, and `flow.sh` with the flow's configuration, SDC and hooks in `logic/flow/`; the converter simulates the flow's routed netlist |
-| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches; `model_dac.sp` and `model_noise.sp`, the block simulations that the model and convert benches run to fit the model; `drive.sp`, the input drive sweep |
-| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, the figures of the sequencer's benches (`logic.py`) and flow (`flow.py`), figures read back from a signoff build folder for the datasheet's plots (`runfolder.py`); the model (`model.py`), its fit to the block simulations (`fit.py`, `blocks.py`), SNDR (`sndr.py`) and the model and convert command benches |
+| `benches/` | ngspice decks, one per bench; `board.spice`, the board around the converter, and `comparator_front.spice`, the front end of the comparator benches; `model_dac.sp` and `model_noise.sp`, the block simulations that the model and convert benches run to fit the model, and `model_track.sp`, the sampling network tracking the model's sine, which the model bench runs; `drive.sp`, the input drive sweep |
+| `hodex/` | Python: reading raw files, codes on DONE, the wake-up time, the figures of the sequencer's benches (`logic.py`) and flow (`flow.py`), figures read back from a signoff build folder for the datasheet's plots (`runfolder.py`); the model (`model.py`), its fit to the block simulations (`fit.py`, `blocks.py`, and `tracking.py` for the sampling network), SNDR (`sndr.py`) and the model and convert command benches |
 | `tests/` | pytest tests, and `deckrun.py`, which runs a bench's own control text on a stand-in; `tests/cases/` self-made inputs and stand-ins, `tests/faults/` planted faults |
 | `layout/` | Magic Tcl scripts of the drawn comparator core: `hodex_preamp.tcl`, `hodex_latch.tcl` and the top cell `hodex_comparator.tcl`; `hodex_antenna.tcl`, the antenna check |
 | `signoff/` | `hodex.toml` (the converter, comparator extracted), `hodex_comparator.toml` (the drawn core: DRC, LVS, extraction and its rows alone), the locked `hodex.limits.toml` and `pending` |

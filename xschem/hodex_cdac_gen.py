@@ -10,7 +10,13 @@ UNIT = 1.5  # um, square cap_mim_m3_1 unit
 # MSB switch widths; every other bit scales with its weight down to the minimum
 WP_REF = 48.0  # pfet to VREFP: about 220 ohm at ss, -40 C, so the MSB settles in 10 ns at cap high
 WN_REF = 10.0  # nfet to VREFN: about 125 ohm there
-W_TG = 10.0  # low-Vt transmission gate to VIN: 0.96 kohm at 0.8 V, 2.2 kohm at worst (0.9 V) at ss, -40 C, 1.62 V
+# low-Vt transmission gate to VIN: 63 ohm at 0.8 V, 134 ohm at worst (0.9 V) at ss, -40 C, 1.62 V (DC check).
+# Its resistance moves with the input level, so its lag distorts a moving input: at 10 um a -1 dBFS sine near
+# 1 MHz tracked at 44 dB SINAD at ss, at 160 um at 69 dB (model bench's tracking run)
+W_TG = 160.0
+# top-plate switch: 0.43 kohm at 0.8 V at ss; it carries the whole array's tracking current, and at 6 um its
+# drop swung the top plate by +-48 mV and held the tracking run at 53 dB with any gate width
+W_TOP = 24.0
 W_MIN = 0.42
 L_P = 0.2  # logic pfets: at L=0.15 an off pfet leaks 50 nA/um at ff, 85 C, at 0.2 under 0.2 nA/um
 L_REF = 0.18  # VREFP switch: its gate sits at VREFP when off, so it leaks 8 nA/um at L=0.15
@@ -97,8 +103,8 @@ def phases():
     inverter("MTRK2", x0 + 300, y0, "TRKB", "TRKI")
     nor2("MNS", x0 + 600, y0, "TRKB", "CD", "SA", W_MIN, 0.84, note="S phase")
     nor2("MNC", x0 + 1000, y0, "TRKI", "SD", "CA", W_MIN, 0.84, note="C phase")
-    inverter("MS1", x0 + 1400, y0, "SA", "SB_G", 1.0, 2.0, note="drives 11 slices")
-    inverter("MS2", x0 + 1700, y0, "SB_G", "S_G", 1.0, 2.0)
+    inverter("MS1", x0 + 1400, y0, "SA", "SB_G", 4.0, 8.0, note="drives 11 slices, 34 um of driver nfet")
+    inverter("MS2", x0 + 1700, y0, "SB_G", "S_G", 4.0, 8.0)
     inverter("MS3", x0 + 2000, y0, "S_G", "S_D1", note="non-overlap delay, L=0.5 for about 0.3 ns more gap", length=0.5)
     inverter("MS4", x0 + 2300, y0, "S_D1", "SD", length=0.5)
     inverter("MC1", x0 + 1400, y0 + 300, "CA", "CB_G", 1.0, 2.0, note="drives 11 slices")
@@ -113,11 +119,12 @@ def top_switch():
     x0, y0 = 3700, -200
     text(x0, y0 - 80, "Top plate to VCM", 0.3)
     inverter("MTOP1", x0, y0, "TOPEN", "TOPB", note="input buffer")
-    inverter("MTOP2", x0 + 300, y0, "TOPB", "TOPI", 0.84, 1.68)
-    fet("n", "MTN", x0 + 600, y0, "TOP", "TOPI", "VCM", "AVSS", 6, 0.15,
-        "low Vt: 3.1 kohm at 0.8 V at ss, -40 C, 1.62 V, where a standard nfet is off", model="nfet_01v8_lvt")
-    fet("p", "MTP", x0 + 600, y0 + 200, "TOP", "TOPB", "VCM", "AVDD", 6, 0.35,
-        "low Vt, minimum L 0.35: 11 kohm at 0.8 V at ss; 2.4 kohm with MTN", model="pfet_01v8_lvt")
+    inverter("MTOP2", x0 + 300, y0, "TOPB", "TOPI", 1.0, 2.0, note="drives MTN and MTOP3")
+    inverter("MTOP3", x0 + 300, y0 + 300, "TOPI", "TOPBP", 1.5, 3.0, note="drives MTP, opens it just after MTN")
+    fet("n", "MTN", x0 + 600, y0, "TOP", "TOPI", "VCM", "AVSS", W_TOP, 0.15,
+        "low Vt: 0.5 kohm at 0.8 V at ss, -40 C, 1.62 V, where a standard nfet is off", model="nfet_01v8_lvt")
+    fet("p", "MTP", x0 + 600, y0 + 200, "TOP", "TOPBP", "VCM", "AVDD", W_TOP, 0.35,
+        "low Vt, minimum L 0.35: 0.43 kohm with MTN", model="pfet_01v8_lvt")
     capacitor("CTOP", x0 + 1200, y0, "TOP", "AVSS", "200f",
               "estimated wire load: top plates and route, alpha_top 0.95 with the comparator")
 

@@ -65,6 +65,26 @@ within 0.02 mV of these, with VCM from an ideal source they grow to +-0.24 mV, a
 hysteresis reads below 0.05 mV in the offset bench. At tt_27C_1v80 the same test shows no difference at 0.01 mV.
 It is left as it is: 0.1 LSB after a full-scale step stays far inside the accuracy rows.
 
+**The sample lagged the input by a delay that moved with its level.** No bench sampled a moving input, and the
+model sampled ideally, so model_sndr read 60.54 dB at ss_n40C_1v62 on a converter that distorts a -1 dBFS sine
+near 1 MHz. The model bench's tracking run (`benches/model_track.sp`: both DACs, the VCM cell and the comparator
+in its loops, tracking the sine through 50 ohm with 2 pF) gave 44.4 dB SINAD at ss (third harmonic -46.1 dBc,
+the sample 19.7 ns behind the source), 54.9 dB at tt and 69.0 dB at ff, and model_sndr 44.3 dB at ss. The
+low-Vt input gates (10 um for D9) conduct weakly around the 0.8 V common mode at ss, -40 C, 1.62 V (0.96 kohm at
+0.8 V, 2.2 kohm at 0.9 V), so the sample's lag follows the input level, which is odd-order distortion. Scratch
+runs of the same deck with the generator's widths changed, at ss: gates 4 and 8 times wider gave 54.3 and
+53.8 dB, because the top-plate switch (6 um, 2.5 kohm) then set a 17 ns lag and swung the top plate by
++-48 mV. With the gates at 160 um, the top-plate switch at 6, 12, 18, 24 and 48 um gave 53.0, 71.5, 70.2, 69.0
+and 68.0 dB; 12 um lies next to the cliff at 6 um, so it is 24 um. The gates' drivers stay a tenth of their
+gates, the phase buffers that drive them went from 1/2 to 4/8 um, and the top-plate switch's PMOS has a driver
+of its own. The tracking run now gives 69.0 dB at ss (lag 4.0 ns), 80.9 dB at tt and 98.2 dB at ff, and
+model_sndr 59.87, 60.37 and 60.22 dB (`signoff sim` of the model bench, extracted comparator, schematic DAC).
+A scratch run of the converter's own sampling sequence on the front end at ss (32 conversions of a 937.5 kHz
+sine, each tracked for 5.5 clocks from the previous code's reference levels and read at the top plates at the
+end of a trial at the ideal code) gave 45.8 dB before and 71.0 dB after, so the tracking run, which holds no
+previous code, does not read high. In a scratch trial at ss the MSB's bottom plate settles within 1/4 LSB
+8.80 ns after its code edge, against 8.54 ns with the narrow gates.
+
 ## Converter benches
 
 **The first converter run took over 20 minutes.** convert at tt_27C_1v80 did not finish within the 20-minute

@@ -290,3 +290,21 @@ full-scale step) belongs to the drawn DAC and is not in this round's table yet.
      - normal
      - The datasheet's drive conditions and figures, each from its run; the generator's notes corrected.
      - the documents
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S-1
+     - At ss_n40C_1v62 a -1 dBFS sine near 1 MHz was sampled at 44 dB SINAD; the model sampled ideally.
+     - serious
+     - Input gates 160 um, top-plate switch 24 um; the model takes the tracking run's error.
+     - model bench, own row sampling_sinad

@@ -21,8 +21,9 @@ the series storage capacitors between the stages hold what is left of each offse
 The datasheet, `doc/datasheet.md`, gives the design, ports and timing, every row with its limit, figure, corner,
 source and run, the fitted model, the power by block, the power-up sequence and the main curves.
 
-Every figure below comes from the CI run at commit 0aff3fa (`.ci/run` on a clean clone: 1386 s on 8 cores,
-7513 s of simulation summed over its run folders, exit 0), in which `signoff run signoff/hodex.toml` and
+Every figure below comes from the CI run at commit 2ff36de (`.ci/run` on a clean clone: 3629 s on 8 cores,
+20,723 s of simulation summed over its run folders, over the 10,000 s bound on a slower host than earlier runs'
+(`doc/simulation.md`), exit 0), in which `signoff run signoff/hodex.toml` and
 `signoff run signoff/hodex_comparator.toml` both ended SIGNOFF PASS with every planted fault caught. In every
 bench the comparator is the Magic extraction of the drawn core (`layout/hodex_comparator.tcl`, wiring capacitance
 only); the bias, VCM and DAC cells are xschem schematics with their estimated wire loads, and the sequencer is the
@@ -36,16 +37,16 @@ specification's.
 | accuracy_typical | within 3 LSB | 1 LSB | tt_27C_1v80 | extracted comparator | convert |
 | accuracy | within 3 LSB | 1 LSB | every corner | extracted comparator | convert |
 | accuracy_40mhz (stretch) | within 3 LSB | 1 LSB | tt_27C_1v80, 40 MHz | extracted comparator | convert |
-| active_power | at most 1 mW | 0.763 mW | tt_27C_1v80 | extracted comparator | convert |
+| active_power | at most 1 mW | 0.776 mW | tt_27C_1v80 | extracted comparator | convert |
 | wake_up | at most 2 us | 1.040 us | ss_n40C_1v62 | extracted comparator | wake |
-| power_down_current | at most 5 uA | 0.208 uA | ff_85C_1v98 | extracted comparator | pd |
-| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.294 mV | ss_n40C_1v62 | extracted comparator | offset |
+| power_down_current | at most 5 uA | 0.212 uA | ff_85C_1v98 | extracted comparator | pd |
+| comparator_offset | abs(mean) + 3 sigma at most 2.0 mV, 40 samples | 0.624 mV | ff_85C_1v98 | extracted comparator | offset |
 | decision_time | at most 20 ns | 16.9 ns | ss_n40C_1v62 | extracted comparator | decide |
-| storage_loop_phase_margin | at least 60 deg | 85.2 deg | tt_27C_1v80 | extracted comparator | loops |
+| storage_loop_phase_margin | at least 60 deg | 84.0 deg | tt_27C_1v80 | extracted comparator | loops |
 | bias_startup | at most 1000 ns | 101.7 ns | tt_27C_1v80 | schematic (bias cell alone) | startup |
-| model_sndr | at least 56 dB, each of 20 DAC mismatch draws | 60.21 dB | ff_85C_1v98 | model (comparator noise an estimate from .noise) | model |
-| model_sndr_stretch (stretch) | at least 59 dB | 60.21 dB | ff_85C_1v98 | model | model |
-| model_agreement | within 1 LSB | 0 LSB | every corner | model against extracted comparator | convert |
+| model_sndr | at least 56 dB, each of 20 DAC mismatch draws | 59.87 dB | ss_n40C_1v62 | model, with the tracking run's sampling error (comparator noise an estimate from .noise) | model |
+| model_sndr_stretch (stretch) | at least 59 dB | 59.87 dB | ss_n40C_1v62 | model | model |
+| model_agreement | within 1 LSB | 1 LSB | tt_27C_1v80 and ss_n40C_1v62 | model against extracted comparator | convert |
 | logic_bench | 0 failures | 0 | no analog corner | RTL (Verilator) and routed netlist (Icarus) | logic |
 | logic_reset | 0 unknown outputs | 0 | no analog corner | RTL and routed netlist (Icarus) | logic |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed sequencer | flow |
@@ -54,24 +55,26 @@ specification's.
 | decision_time_duty (own row) | at most 20 ns | 18.5 ns | ss_n40C_1v62, 55 % duty | extracted comparator | decide |
 | accuracy_duty (own row) | within 3 LSB | 1 LSB | ss_n40C_1v62, 45 and 55 % duty | extracted comparator | convert |
 | pd_entry_excursion (own row) | at most 0.1 V outside the rails | 0 V | every corner | extracted comparator | pd |
-| convert_excursion (own row) | at most 0.1 V outside the rails | 0.049 V | ss_n40C_1v62 | extracted comparator | convert |
-| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.062 mV | ff_85C_1v98 | extracted comparator | offset |
+| convert_excursion (own row) | at most 0.1 V outside the rails | 0.045 V | ss_n40C_1v62 | extracted comparator | convert |
+| comparator_hysteresis (own row) | within +/-0.5 mV, each sample | 0.060 mV | ff_85C_1v98 | extracted comparator | offset |
+| sampling_sinad (own row) | at least 61 dB | 69.0 dB | ss_n40C_1v62 | schematic DAC and VCM cell, extracted comparator | model (tracking run) |
 
 The drawn core's own configuration, `signoff/hodex_comparator.toml`, holds DRC, LVS, the extraction and its rows
 on the core alone (alone_decision_time 17.0 ns and alone_chain_gain 253, both at ss_n40C_1v62, with VBN from the
 bias cell's schematic). The core is 6424 um^2 with 594 fF of extracted wiring capacitance (Magic, C-only); its
 layout is `doc/hodex_comparator_layout.png`. signoff runs no antenna rules on it; `make layout` runs Magic's
-antenna check and fails on any violation, which `signoff/pending` records as a tool row. The codes at every corner,
-for VINP - VINN of -0.990, -0.700, -0.333, -0.0049, +0.0029, +0.250, +0.666 and +0.985 V, are 4, 153, 341, 509,
-513, 640, 853 and 1016, the same as the model's with its noise off; at ss_n40C_1v62 and 55 % duty +0.250 and
-+0.666 V, which sit on code edges, give 639 and 852. Where the simulation time goes is in `doc/simulation.md`.
+antenna check and fails on any violation, which `signoff/pending` records as a tool row. For VINP - VINN of
+-0.990, -0.700, -0.333, -0.0049, +0.0029, +0.250, +0.666 and +0.985 V the model with its noise off gives 4, 153,
+341, 509, 513, 640, 853 and 1016 at every corner, and so does the converter at ff_85C_1v98 and at 40 MHz. The
+converter gives 852 for +0.666 V at tt_27C_1v80 and 639 for +0.250 V at ss_n40C_1v62 (also at 45 and 55 % duty):
+both inputs lie within 0.01 LSB of a code edge. Where the simulation time goes is in `doc/simulation.md`.
 
 The crossings (`make crossings`, outside CI) ran at commit a5afbc7, before the bias current was raised, the
-sequencer's code clear was delayed and the converter took the routed sequencer, so they do not describe this
-design. Of the rows, startup, loops, decide (three duties), pd, wake and convert at 32 MHz and 50 % duty ran
-there, offset ran as one nominal run with no mismatch samples, and accuracy_duty, accuracy_40mhz and the model
-rows did not run; two convert runs ran again at commit 67ac568, which changed only a time-out. Every row that ran
-was met (`doc/crossings.md`).
+sequencer's code clear was delayed, the converter took the routed sequencer and the DAC's input gates were widened,
+so they do not describe this design. Of the rows, startup, loops, decide (three duties), pd, wake and convert at 32
+MHz and 50 % duty ran there, offset ran as one nominal run with no mismatch samples, and accuracy_duty,
+accuracy_40mhz and the model rows did not run; two convert runs ran again at commit 67ac568, which changed only a
+time-out. Every row that ran was met (`doc/crossings.md`).
 
 ## Use
 

@@ -83,7 +83,11 @@ A scratch run of the converter's own sampling sequence on the front end at ss (3
 sine, each tracked for 5.5 clocks from the previous code's reference levels and read at the top plates at the
 end of a trial at the ideal code) gave 45.8 dB before and 71.0 dB after, so the tracking run, which holds no
 previous code, does not read high. In a scratch trial at ss the MSB's bottom plate settles within 1/4 LSB
-8.80 ns after its code edge, against 8.54 ns with the narrow gates.
+8.80 ns after its code edge, against 8.54 ns with the narrow gates. The wider top-plate switch injects more
+charge, and its mismatch shows at ff: comparator_offset there reads 0.624 mV (sigma 0.194 mV) in the CI run at
+2ff36de against 0.287 mV (sigma 0.091 mV) at 0aff3fa, and a scratch offset run at ff with the switch at 6 um and
+the gates at 160 um read 0.296 mV (sigma 0.087 mV). The switch stays at 24 um, with the offset at a third of its
+2.0 mV limit and clear of the distortion cliff below 12 um.
 
 ## Converter benches
 

@@ -8,29 +8,39 @@ the others take from it.
 
 ## By bench
 
-"Before" is the CI run at b867a69 (17,200 s in all); "now" is the CI run named below the table. Both run every
-row at the same corners, sample counts, inputs, loads and duty ends.
+"Before" is the CI run at b867a69; "0aff3fa" the CI run at that commit; "now" the CI run at 2ff36de. All three run
+every row at the same corners, sample counts, inputs, loads and duty ends; the run at 2ff36de ran on a slower host
+(below) and with the model bench's tracking run.
 
-| Bench | Runs in one CI | Before: sum (CI at b867a69) | Now: runs | Now: median a run | Now: sum (CI at 0aff3fa) |
-|---|---|---|---|---|---|
-| offset | 40 samples at each of three corners | 8,440 s (67 s a sample) | 120 | 23 s | 2,810 s |
-| convert | tt, ss, ff; tt at 40 MHz; ss at 45 and 55 % duty; the model fit at tt, ss, ff | 3,802 s | 6 | 371 s | 2,257 s |
-| agree | (gone: convert prints agree_lsb) | 2,054 s | 0 | | 0 s |
-| wake | three corners | 1,124 s | 3 | 212 s | 645 s |
-| pd | three corners (ff only before) | 166 s | 3 | 257 s | 762 s |
-| decide | three corners at 50, 45 and 55 % duty | 710 s | 9 | 35 s | 307 s |
-| model | three corners | 82 s | 3 | 29 s | 87 s |
-| loops, startup | three corners each | | 6 | | 27 s |
-| logic, flow | once each | 121 s (flow) | 2 | | 100 s |
-| alone (hodex_comparator.toml) | three corners | | 3 | 2 s | 6 s |
-| planted faults | sr_pullup_long (decide x 3), dac_bit_mistyped (model x 3), vcm_pd_reversed (pd at ff), startup_cut (startup x 3), done_after_release (logic) | about 600 s | 11 | | 511 s |
-| all | | about 17,200 s | 166 | | 7,513 s |
+| Bench | Runs in one CI | Before: sum (CI at b867a69) | Sum (CI at 0aff3fa) | Now: runs | Now: median a run | Now: sum (CI at 2ff36de) |
+|---|---|---|---|---|---|---|
+| offset | 40 samples at each of three corners | 8,440 s (67 s a sample) | 2,810 s (23 s a sample) | 120 | 76 s | 9,327 s |
+| convert | tt, ss, ff; tt at 40 MHz; ss at 45 and 55 % duty; the model fit at tt, ss, ff | 3,802 s | 2,257 s | 6 | 868 s | 5,112 s |
+| agree | (gone: convert prints agree_lsb) | 2,054 s | 0 s | 0 | | 0 s |
+| wake | three corners | 1,124 s | 645 s | 3 | 392 s | 1,158 s |
+| pd | three corners (ff only before) | 166 s | 762 s | 3 | 614 s | 1,776 s |
+| decide | three corners at 50, 45 and 55 % duty | 710 s | 307 s | 9 | 95 s | 874 s |
+| model | three corners, with the tracking run from 2ff36de | 82 s | 87 s | 3 | 108 s | 324 s |
+| loops, startup | three corners each | | 27 s | 6 | | 211 s |
+| logic, flow | once each | 121 s (flow) | 100 s | 2 | | 193 s |
+| alone (hodex_comparator.toml) | three corners | | 6 s | 3 | 5 s | 14 s |
+| planted faults | sr_pullup_long (decide x 3), dac_bit_mistyped (model x 3), vcm_pd_reversed (pd at ff), startup_cut (startup x 3), done_after_release (logic) | about 600 s | 511 s | 11 | | 1,732 s |
+| all | | about 17,200 s | 7,513 s | 166 | | 20,723 s |
 
-The CI run at 0aff3fa took 1386 s on eight cores and ended SIGNOFF PASS on both configurations. The 7,513 s
-are under the 10,000 s that bind and 7 % above the 7,000 s aim. Of what is left, the converter benches (convert,
-wake, pd and the pd fault) take 3,867 s, most of it in the sequencer's transistor-level cells, and the offset
-samples 2,810 s. The same tree's run before the charge-tolerance change (CI at 8f504cb) spent 10,827 s, with
-convert at 751 s and wake at 383 s a run.
+The CI run at 2ff36de took 3629 s on eight cores and ended SIGNOFF PASS on both configurations. Its 20,723 s of
+simulation are over the 10,000 s that bind: on a host of two cores as slow as this one, a CI would take about
+2.9 hours, past CI's 120 minutes. Most of the rise is the host. On it, one nominal offset run of the tree of
+29141fe (before the DAC's input gates were widened) took 54 s alone and 65 s with three others, against 23 s a
+sample in the CI at 0aff3fa with eight at once. Side by side on this host, the tree of 29141fe and that of
+2ff36de took 746 and 774 s for a convert run at tt and 65 and 68 s for a nominal offset run, so the wider
+gates cost about 4 %. The model bench's tracking run adds about 30 s to each model run, six in a CI with the
+planted DAC fault's. Nothing has been changed yet to win the time back; the offset samples (9,327 s) and the
+converter benches (8,526 s with the pd fault) are where it would be won.
+
+The CI run at 0aff3fa took 1386 s on eight cores. Of its 7,513 s, the converter benches (convert, wake, pd and
+the pd fault) took 3,867 s, most of it in the sequencer's transistor-level cells, and the offset samples
+2,810 s. The same tree's run before the charge-tolerance change (CI at 8f504cb) spent 10,827 s, with convert at
+751 s and wake at 383 s a run.
 
 ## Where a converter run's time goes
 

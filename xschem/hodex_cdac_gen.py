@@ -15,7 +15,7 @@ WN_REF = 10.0  # nfet to VREFN: about 125 ohm there
 # 1 MHz tracked at 44 dB SINAD at ss, at 160 um at 69 dB (model bench's tracking run)
 W_TG = 160.0
 # top-plate switch: 0.43 kohm at 0.8 V at ss; it carries the whole array's tracking current, and at 6 um its
-# drop swung the top plate by +-48 mV and held the tracking run at 53 dB with any gate width
+# drop swung the top plate by +-48 mV and held the tracking run at 53 to 54 dB with gates of 40 to 160 um
 W_TOP = 24.0
 W_MIN = 0.42
 L_P = 0.2  # logic pfets: at L=0.15 an off pfet leaks 50 nA/um at ff, 85 C, at 0.2 under 0.2 nA/um

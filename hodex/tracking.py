@@ -93,11 +93,16 @@ def run(corner, frequency, amplitude, lsb):
                                             "model_track")
     if not np.isclose(simulated, frequency, rtol=1e-6, atol=0):
         raise blocks.SimulationError(f"model_track ran at {simulated:.7g} Hz, not {frequency:.7g} Hz")
+    time, source, charge = read(corner.folder / "model_track.raw")
+    return fit_tracking(time, source, charge, frequency, amplitude, Window(start, int(round(periods))), lsb)
+
+
+def read(raw):
+    """Time, the differential source and the difference of the two VCM ports' integrated charges."""
     try:
-        traces = read_traces(corner.folder / "model_track.raw", TRACES)
+        traces = read_traces(raw, TRACES)
     except RawFileError as error:
         raise blocks.SimulationError(str(error)) from error
     time = traces["time"]
     charge = integral(time, traces["ivcmp"]) - integral(time, traces["ivcmn"])
-    return fit_tracking(time, traces["vsp"] - traces["vsn"], charge, frequency, amplitude,
-                        Window(start, int(round(periods))), lsb)
+    return time, traces["vsp"] - traces["vsn"], charge

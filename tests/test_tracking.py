@@ -5,7 +5,6 @@ import pytest
 
 from hodex import blocks, tracking
 from hodex.model import Tracking
-from hodex.raw import read_traces
 
 from deckrun import run_deck
 
@@ -122,16 +121,10 @@ def test_deck_on_a_linear_network(tmp_path):
     assert run.figures["model_track_done"] == [1]
     assert run.figures["track_frequency_hz"] == [pytest.approx(F, rel=1e-6)]
     window = tracking.Window(run.figures["track_start_s"][0], int(run.figures["track_periods"][0]))
-    _, figures = tracking.fit_tracking(*traces(tmp_path), F, A, window, LSB)
+    _, figures = tracking.fit_tracking(*tracking.read(tmp_path / "model_track.raw"), F, A, window, LSB)
     s = 1j * OMEGA
     pin = 1 / (1 + 50 * (s * 2e-12 + 1 / (10e3 + 1 / (s * 5e-12))))
     plate = pin / (1 + s * 10e3 * 5e-12)
     assert figures["track_lag_ns"][0] == pytest.approx(-1e9 * np.angle(plate) / OMEGA, rel=2e-3)
     assert figures["track_sinad_db"][0] > 90
 
-
-def traces(folder):
-    found = read_traces(folder / "model_track.raw", tracking.TRACES)
-    time = found["time"]
-    charge = tracking.integral(time, found["ivcmp"]) - tracking.integral(time, found["ivcmn"])
-    return time, found["vsp"] - found["vsn"], charge
